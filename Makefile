@@ -1,0 +1,31 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := bias osc_core tune_dac sequencer driver limiter divider level_up
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists ctrl test signoff clean
+
+all: netlists ctrl
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, and an in-memory undo store when many runs start at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+ctrl: build/ctrl/cal_ctrl.vvp
+
+build/ctrl/cal_ctrl.vvp: rtl/cal_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/hinpulse.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+hinpulse polarity: both polarities at one band and code near 750 MHz
+.include $ROOT/spice/antenna.spice
+.include $ROOT/spice/hinpulse_tx.spice
+
+vavdd AVDD 0 {vdd}
+vdvdd DVDD 0 {dvdd}
+ibias AVDD IBIAS 5u
+cibias IBIAS 0 1p
+
+* band 1, code 16, top gain, transmit enabled, counting path held
+vb1 b1_s 0 0
+rb1 b1_s BAND1 1k
+vb0 b0_s 0 {dvdd}
+rb0 b0_s BAND0 1k
+vc4 c4_s 0 {dvdd}
+rc4 c4_s CODE4 1k
+vc3 CODE3 0 0
+vc2 CODE2 0 0
+vc1 CODE1 0 0
+vc0 CODE0 0 0
+vg2 GAIN2 0 {dvdd}
+vg1 GAIN1 0 {dvdd}
+vg0 GAIN0 0 {dvdd}
+vtx tx_s 0 {dvdd}
+rtx tx_s TX_EN 1k
+vcal CAL_RUN 0 0
+vrst DIV_RST 0 {dvdd}
+
+* a positive bit at 5 ns, a negative one at 55 ns
+vdin din_s 0 pulse(0 {dvdd} 5n 80p 80p 2.42n 50n)
+rdin din_s DIN 1k
+vpol pol_s 0 pwl(0 {dvdd} 30n {dvdd} 30.1n 0)
+rpol pol_s POL 1k
+
+xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0
++ CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx
+xant ANTP ANTN antenna ca=4.5p la=6n
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(xant.a) v(xant.b)
+tran 5p 90n
+wrdata antenna.txt (v(xant.a)-v(xant.b))/10
+.endc
+.end

@@ -1,0 +1,60 @@
+hinpulse whole circuit: self-calibration from reset, then BPSK bits
+.include $ROOT/spice/antenna.spice
+.include $ROOT/spice/hinpulse_tx.spice
+.include $ROOT/spice/hinpulse.spice
+
+* supplies and bias current
+vavdd AVDD 0 {vdd}
+vdvdd DVDD 0 {dvdd}
+ibias AVDD IBIAS 5u
+cibias IBIAS 0 1p
+
+* 16 MHz reference and reset, from a DVDD driver of about 1 kohm
+vref ref_s 0 pulse(0 {dvdd} 100n 100p 100p 31.15n 62.5n)
+rref ref_s REFCLK 1k
+vrst rst_s 0 pwl(0 0 300n 0 300.1n {dvdd})
+rrst rst_s RST_N 1k
+
+* bits: two before calibration ends (must be blocked), then +, -, +, -
+vdin din_s 0 pwl(0 0
++ 2u 0 2.0001u {dvdd} 2.0025u {dvdd} 2.0026u 0
++ 6u 0 6.0001u {dvdd} 6.0025u {dvdd} 6.0026u 0
++ 12.5u 0 12.5001u {dvdd} 12.5025u {dvdd} 12.5026u 0
++ 12.55u 0 12.5501u {dvdd} 12.5525u {dvdd} 12.5526u 0
++ 12.6u 0 12.6001u {dvdd} 12.6025u {dvdd} 12.6026u 0
++ 12.65u 0 12.6501u {dvdd} 12.6525u {dvdd} 12.6526u 0)
+rdin din_s DIN 1k
+vpol pol_s 0 pwl(0 {dvdd} 12.52u {dvdd} 12.5201u 0 12.57u 0 12.5701u {dvdd}
++ 12.62u {dvdd} 12.6201u 0)
+rpol pol_s POL 1k
+vg2 GAIN2 0 {dvdd}
+vg1 GAIN1 0 {dvdd}
+vg0 GAIN0 0 {dvdd}
+
+xdut AVDD DVDD 0 IBIAS REFCLK RST_N DIN POL GAIN2 GAIN1 GAIN0 CAL_DONE
++ BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 ANTP ANTN hinpulse
+xant ANTP ANTN antenna ca=4.5p la=6n
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(xant.a) v(xant.b) v(CAL_DONE) v(BAND1) v(BAND0) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
+tran 20p 12.7u 0 200p
+let iant = (v(xant.a)-v(xant.b))/10
+meas tran cal_time_us when v(CAL_DONE)=0.6 rise=1
+meas tran b1 find v(BAND1) at=12.4u
+meas tran b0 find v(BAND0) at=12.4u
+meas tran c4 find v(CODE4) at=12.4u
+meas tran c3 find v(CODE3) at=12.4u
+meas tran c2 find v(CODE2) at=12.4u
+meas tran c1 find v(CODE1) at=12.4u
+meas tran c0 find v(CODE0) at=12.4u
+let band = (b1 > 0.6)*2 + (b0 > 0.6)
+let code = (c4 > 0.6)*16 + (c3 > 0.6)*8 + (c2 > 0.6)*4 + (c1 > 0.6)*2 + (c0 > 0.6)
+echo "band = $&band"
+echo "code = $&code"
+let cal_time_us = cal_time_us*1e6
+echo "cal_time_us = $&cal_time_us"
+wrdata antenna.txt iant
+.endc
+.end

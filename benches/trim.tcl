@@ -1,0 +1,46 @@
+# search on short transistor runs of the oscillator, then pulses at the found
+# band and code. The runs stand in for the model until it exists.
+source [file join [file dirname [info script]] txbench.tcl]
+
+set gain 7
+set result [txbench::search $gain]
+set band [dict get $result band]
+set code [dict get $result code]
+set low [dict get $result low]
+set trials [dict get $result trials]
+txbench::figure band $band
+txbench::figure code $code
+
+# codes that bracket 750 MHz
+set high [expr {$low + 1}]
+if {[dict exists $trials $low] && [dict exists $trials $high]} {
+    set f_low [dict get $trials $low]
+    set f_high [dict get $trials $high]
+    if {$f_low <= 750.0 && $f_high > 750.0} {
+        txbench::figure step_pct [expr {100.0 * ($f_high / $f_low - 1.0)}]
+    } else {
+        puts "no pair of codes brackets 750 MHz: f($low) = $f_low MHz, f($high) = $f_high MHz"
+    }
+} else {
+    puts "no pair of codes brackets 750 MHz: the search ended at code $low"
+}
+
+if {[dict exists $trials $code]} {
+    set oscillator [dict get $trials $code]
+} else {
+    set oscillator [txbench::oscillator_mhz $band $code $gain]
+}
+txbench::figure osc_mhz $oscillator
+
+set peaks {}
+foreach antenna $txbench::antennas {
+    set data [txbench::pulse_run $band $code $gain 1 $antenna]
+    set spectrum [pulse::spectrum $data 4e-9 30e-9]
+    txbench::figure fc_mhz [expr {[dict get $spectrum fc_hz] / 1e6}]
+    txbench::figure bw_mhz [expr {[dict get $spectrum bw_hz] / 1e6}]
+    set peak [pulse::peak $data 4e-9 30e-9]
+    lappend peaks $peak
+    txbench::figure peak_ma [expr {$peak * 1e3}]
+    txbench::figure tail_pct [expr {100.0 * [pulse::tail_share $data [txbench::bit_end] 30e-9]}]
+}
+txbench::figure peak_spread_db [pulse::spread_db $peaks]

@@ -1,0 +1,53 @@
+# Blocks and their ports
+
+Every leaf is an xschem schematic in xschem/, netlisted by `make netlists` into build/xschem/NAME.spice as a subcircuit whose ports are in the order given here. hinpulse_tx.spice and hinpulse.spice in spice/ connect them.
+
+Analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V). The divider and the logic side of the limiter and level_up use sg13_lv MOS on DVDD (1.08 to 1.32 V). VSS is the one ground and substrate tie.
+
+## Port order
+
+| Block | Ports |
+|---|---|
+| bias | IBIAS VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD VSS |
+| level_up | A Y Y_N DVDD AVDD VSS |
+| sequencer | DIN POL CAL TX_EN VBN_DLY OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD DRV_EN LOAD CNT_EN AVDD VSS |
+| osc_core | OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD BAND1 BAND0 VTUNE VBN OUTP OUTN AVDD VSS |
+| tune_dac | CODE4 CODE3 CODE2 CODE1 CODE0 CODE4_N CODE3_N CODE2_N CODE1_N CODE0_N VTUNE AVDD VSS |
+| driver | INP INN DRV_EN LOAD G2 G1 G0 VBN ANTP ANTN AVDD VSS |
+| limiter | INP INN EN CNT_EN VBN CLK AVDD DVDD VSS |
+| divider | CLK RST Q3 Q2 Q1 Q0 DVDD VSS |
+| cal_ctrl | REFCLK RST_N Q[3:0] BAND[1:0] CODE[4:0] CAL_RUN DIV_RST TX_EN CAL_DONE |
+
+## Bias lines
+
+IBIAS (5 uA) flows into one diode-connected sg13_hv_nmos in bias, W = 2 um, L = 0.5 um. Each VBN line is that diode's gate, filtered by an rppd and a cap_cmim for each block, so no line carries current. A block makes its own current with an sg13_hv_nmos of L = 0.5 um, at 2.5 uA for each um of width, and switches it with a series device, so the bias line sees no switching charge.
+
+## Strobes
+
+The sequencer drives every strobe at AVDD level, from DIN, POL, CAL and TX_EN (level_up outputs).
+
+| Strobe | Level and meaning | Rises | Falls |
+|---|---|---|---|
+| OSC_EN | high: oscillator tails on | bit rises + 1 ns | bit falls + 1 ns |
+| EQ | low: equaliser shorts OUTP to OUTN; high: released | bit rises + 1 ns | bit falls + 1 ns |
+| HOLD | low: pull-ups hold OUTP, OUTN and both source nodes at AVDD; high: released | bit rises | OSC_EN falls + 1 ns |
+| WELL_HOLD | high: varactor well switch open | bit rises | OSC_EN falls + 1 ns |
+| DRV_EN | high: driver input pair and tail on | bit rises | OSC_EN falls + 1 ns |
+| INJ_P | high: injection for a positive pulse (POL high) | bit rises | OSC_EN rises |
+| INJ_N | high: injection for a negative pulse (POL low) | bit rises | OSC_EN rises |
+| LOAD | high: driver outputs held off, input pair and tail as in a pulse | TX_EN falls | TX_EN rises |
+| CNT_EN | high: limiter passes its clock to the divider | CAL rises + 3 ns | CAL falls + 3 ns |
+
+The bit is (DIN and TX_EN) or CAL. OSC_EN is the bit delayed equally on both edges, so its width is that of DIN within 0.15 ns. CNT_EN falls while OSC_EN is still high. A positive pulse makes the first half-cycle of the antenna current flow from ANTP through the antenna into ANTN.
+
+## Logic-level pins
+
+| Pin | Meaning |
+|---|---|
+| GAIN[2:0] | driver tail units: one always-on unit plus 1, 2 and 4 switched units, so the tail is 1 + GAIN |
+| BAND[1:0] | band capacitance added to the timing capacitor: BAND units; frequency falls as BAND rises |
+| CODE[4:0] | tune code; VTUNE and the frequency rise with CODE |
+| CAL_RUN | high for one calibration window of four REFCLK cycles |
+| DIV_RST | high: divider held at zero; released at the REFCLK edge that raises CAL_RUN |
+| TX_EN | high once calibration is done; DIN is blocked while it is low |
+| Q[3:0] | count of CLK rising edges since DIV_RST fell, modulo 16; Q3 falls once every 16 edges |
