@@ -7,16 +7,17 @@ vdvdd DVDD 0 {dvdd}
 ibias AVDD IBIAS 5u
 cibias IBIAS 0 1p
 
-* band 1, code 16, top gain, transmit enabled, counting path held
-vb1 b1_s 0 0
+* band 2, code 14 (the code the search finds at tt), top gain, transmit enabled, counting path held
+vb1 b1_s 0 {dvdd}
 rb1 b1_s BAND1 1k
-vb0 b0_s 0 {dvdd}
-rb0 b0_s BAND0 1k
-vc4 c4_s 0 {dvdd}
-rc4 c4_s CODE4 1k
-vc3 CODE3 0 0
-vc2 CODE2 0 0
-vc1 CODE1 0 0
+vb0 BAND0 0 0
+vc4 CODE4 0 0
+vc3 c3_s 0 {dvdd}
+rc3 c3_s CODE3 1k
+vc2 c2_s 0 {dvdd}
+rc2 c2_s CODE2 1k
+vc1 c1_s 0 {dvdd}
+rc1 c1_s CODE1 1k
 vc0 CODE0 0 0
 vg2 GAIN2 0 {dvdd}
 vg1 GAIN1 0 {dvdd}
@@ -29,7 +30,7 @@ vrst DIV_RST 0 {dvdd}
 * a positive bit at 5 ns, a negative one at 55 ns
 vdin din_s 0 pulse(0 {dvdd} 5n 80p 80p 2.42n 50n)
 rdin din_s DIN 1k
-vpol pol_s 0 pwl(0 {dvdd} 30n {dvdd} 30.1n 0)
+vpol pol_s 0 pwl(0 0 1n 0 1.1n {dvdd} 30n {dvdd} 30.1n 0)
 rpol pol_s POL 1k
 
 xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0
@@ -38,9 +39,9 @@ xant ANTP ANTN antenna ca=4.5p la=6n
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save v(xant.a) v(xant.b)
-tran 5p 90n
+tran 10p 90n
 wrdata antenna.txt (v(xant.a)-v(xant.b))/10
 .endc
 .end

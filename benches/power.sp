@@ -7,12 +7,12 @@ vdvdd DVDD 0 {dvdd}
 ibias AVDD IBIAS 5u
 cibias IBIAS 0 1p
 
-vb1 BAND1 0 0
-vb0 BAND0 0 {dvdd}
-vc4 CODE4 0 {dvdd}
-vc3 CODE3 0 0
-vc2 CODE2 0 0
-vc1 CODE1 0 0
+vb1 BAND1 0 {dvdd}
+vb0 BAND0 0 0
+vc4 CODE4 0 0
+vc3 CODE3 0 {dvdd}
+vc2 CODE2 0 {dvdd}
+vc1 CODE1 0 {dvdd}
 vc0 CODE0 0 0
 vg2 GAIN2 0 {dvdd}
 vg1 GAIN1 0 {dvdd}
@@ -33,7 +33,7 @@ xant ANTP ANTN antenna ca=4.5p la=6n
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save v(AVDD) v(DVDD) i(vavdd) i(vdvdd)
 tran 20p 2u 0 1n
 let supply = -(v(AVDD)*i(vavdd) + v(DVDD)*i(vdvdd))

@@ -24,7 +24,7 @@ vdin din_s 0 pwl(0 0
 + 12.6u 0 12.6001u {dvdd} 12.6025u {dvdd} 12.6026u 0
 + 12.65u 0 12.6501u {dvdd} 12.6525u {dvdd} 12.6526u 0)
 rdin din_s DIN 1k
-vpol pol_s 0 pwl(0 {dvdd} 12.52u {dvdd} 12.5201u 0 12.57u 0 12.5701u {dvdd}
+vpol pol_s 0 pwl(0 0 100n 0 100.1n {dvdd} 12.52u {dvdd} 12.5201u 0 12.57u 0 12.5701u {dvdd}
 + 12.62u {dvdd} 12.6201u 0)
 rpol pol_s POL 1k
 vg2 GAIN2 0 {dvdd}
@@ -37,9 +37,10 @@ xant ANTP ANTN antenna ca=4.5p la=6n
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3 rshunt=1e12
 save v(xant.a) v(xant.b) v(CAL_DONE) v(BAND1) v(BAND0) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 tran 20p 12.7u 0 200p
+rusage time
 let iant = (v(xant.a)-v(xant.b))/10
 meas tran cal_time_us when v(CAL_DONE)=0.6 rise=1
 meas tran b1 find v(BAND1) at=12.4u
@@ -49,12 +50,12 @@ meas tran c3 find v(CODE3) at=12.4u
 meas tran c2 find v(CODE2) at=12.4u
 meas tran c1 find v(CODE1) at=12.4u
 meas tran c0 find v(CODE0) at=12.4u
-let band = (b1 > 0.6)*2 + (b0 > 0.6)
-let code = (c4 > 0.6)*16 + (c3 > 0.6)*8 + (c2 > 0.6)*4 + (c1 > 0.6)*2 + (c0 > 0.6)
+let band = (b1 gt 0.6)*2 + (b0 gt 0.6)
+let code = (c4 gt 0.6)*16 + (c3 gt 0.6)*8 + (c2 gt 0.6)*4 + (c1 gt 0.6)*2 + (c0 gt 0.6)
 echo "band = $&band"
 echo "code = $&code"
-let cal_time_us = cal_time_us*1e6
-echo "cal_time_us = $&cal_time_us"
+let cal_us = cal_time_us*1e6
+echo "cal_time_us = $&cal_us"
 wrdata antenna.txt iant
 .endc
 .end

@@ -51,7 +51,11 @@ proc txbench::simulate {name body} {
     puts $channel ".end"
     close $channel
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $name: $message"
     }
     set channel [open $log]
@@ -97,15 +101,15 @@ proc txbench::oscillator_mhz {band code gain} {
         "v_din din_s 0 0\nr_din din_s DIN 1k" \
         "v_pol pol_s 0 0\nr_pol pol_s POL 1k" \
         "v_rst rst_s 0 {dvdd}\nr_rst rst_s DIV_RST 1k" \
-        "v_cal cal_s 0 pulse(0 {dvdd} 2n 80p 80p 40n 100n)\nr_cal cal_s CAL_RUN 1k" \
+        "v_cal cal_s 0 pulse(0 {dvdd} 2n 80p 80p 26n 100n)\nr_cal cal_s CAL_RUN 1k" \
         "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
         "xant ANTP ANTN antenna ca=4.5p la=6n" \
-        ".control" "set num_threads=1" "option method=gear reltol=1e-4" \
-        "save v(xdut.outp) v(xdut.outn)" "tran 10p 42n" \
+        ".control" "set num_threads=1" "option method=gear reltol=1e-4 rshunt=1e12" \
+        "save v(xdut.outp) v(xdut.outn)" "tran 10p 28n" \
         "wrdata $name.txt v(xdut.outp)-v(xdut.outn)" ".endc"] \n]
     set folder [simulate $name $body]
     set data [pulse::read [file join $folder $name.txt]]
-    return [expr {[pulse::frequency $data 12e-9 41e-9] / 1e6}]
+    return [expr {[pulse::frequency $data 9e-9 27e-9] / 1e6}]
 }
 
 # the search of cal_ctrl, each window replaced by a short free-running run
@@ -155,13 +159,13 @@ proc txbench::pulse_run {band code gain pol antenna} {
     set name "pulse[incr runs]"
     set body [join [list [supplies] [pins $band $code $gain 1] \
         "v_din din_s 0 pulse(0 {dvdd} 5n 80p 80p 2.42n 100n)\nr_din din_s DIN 1k" \
-        "v_pol pol_s 0 [expr {$pol ? {{dvdd}} : 0}]\nr_pol pol_s POL 1k" \
+        "v_pol pol_s 0 [expr {$pol ? {pwl(0 0 1n 0 1.08n {dvdd})} : 0}]\nr_pol pol_s POL 1k" \
         "v_rst rst_s 0 {dvdd}\nr_rst rst_s DIV_RST 1k" \
         "v_cal cal_s 0 0\nr_cal cal_s CAL_RUN 1k" \
         "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
         "xant ANTP ANTN antenna ca=$ca la=$la" \
-        ".control" "set num_threads=1" "option method=gear reltol=1e-4" \
-        "save v(xant.a) v(xant.b)" "tran 5p 30n" \
+        ".control" "set num_threads=1" "option method=gear reltol=1e-4 rshunt=1e12" \
+        "save v(xant.a) v(xant.b)" "tran 10p 30n" \
         "wrdata $name.txt (v(xant.a)-v(xant.b))/10" ".endc"] \n]
     set folder [simulate $name $body]
     return [pulse::read [file join $folder $name.txt]]

@@ -1,0 +1,165 @@
+`timescale 1ns/1ps
+
+module cal_ctrl #(
+    parameter int TARGET2 = 367,
+    parameter int BAND_SPLIT2 = 389
+) (
+    input  logic       REFCLK,
+    input  logic       RST_N,
+    input  logic [3:0] Q,
+    output logic [1:0] BAND,
+    output logic [4:0] CODE,
+    output logic       CAL_RUN,
+    output logic       DIV_RST,
+    output logic       TX_EN,
+    output logic       CAL_DONE
+);
+
+    typedef enum logic [1:0] {SETTLE, RUN, READ, DONE} phase_t;
+
+    localparam int SETTLE_CYCLES = 16;
+    localparam int RUN_CYCLES = 4;
+    localparam int READ_CYCLES = 2;
+
+    logic [1:0] reset_sync;
+    logic       rst_n_sync;
+    phase_t     phase;
+    logic [3:0] ticks;
+    logic [2:0] step;
+    logic [8:0] stored;
+    logic       done;
+    logic [4:0] q3_falls;
+
+    // reset, asserted asynchronously and released on REFCLK
+    always_ff @(posedge REFCLK or negedge RST_N)
+        if (!RST_N)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_n_sync = reset_sync[1];
+
+    // Q3 falling edges, saturating so that a fast band never wraps
+    always_ff @(negedge Q[3] or posedge DIV_RST)
+        if (DIV_RST)
+            q3_falls <= '0;
+        else if (q3_falls != 5'd31)
+            q3_falls <= q3_falls + 5'd1;
+
+    // window count in half counts
+    // The Q3 domain is read without a synchroniser, because the divider clock
+    // has been stopped for two REFCLK cycles when READ ends.
+    logic [9:0]  count2;
+    logic        above_split;
+    logic        at_or_below;
+    logic [10:0] diff_now;
+    logic [10:0] diff_stored;
+    logic [9:0]  dist_now;
+    logic [9:0]  dist_stored;
+
+    assign count2 = {q3_falls, Q, 1'b0};
+    assign above_split = count2 > 10'(BAND_SPLIT2);
+    assign at_or_below = count2 <= 10'(TARGET2);
+
+    assign diff_now = {1'b0, count2} - 11'(TARGET2);
+    assign diff_stored = {1'b0, stored, 1'b0} - 11'(TARGET2);
+    assign dist_now = diff_now[10] ? 10'(-diff_now) : diff_now[9:0];
+    assign dist_stored = diff_stored[10] ? 10'(-diff_stored) : diff_stored[9:0];
+
+    // code bit under trial in steps 2 to 6
+    logic [4:0] trial_bit;
+    logic [4:0] next_bit;
+    logic [4:0] sar_code;
+
+    assign trial_bit = 5'b10000 >> (step - 3'd2);
+    assign next_bit = trial_bit >> 1;
+    assign sar_code = at_or_below ? CODE : (CODE & ~trial_bit);
+
+    // window sequence
+    always_ff @(posedge REFCLK or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            phase <= SETTLE;
+            ticks <= '0;
+            step <= '0;
+            BAND <= 2'b01;
+            CODE <= 5'b10000;
+            stored <= '0;
+            CAL_RUN <= 1'b0;
+            DIV_RST <= 1'b1;
+            done <= 1'b0;
+        end else begin
+            ticks <= ticks + 4'd1;
+            case (phase)
+                SETTLE:
+                    if (ticks == 4'(SETTLE_CYCLES - 1)) begin
+                        phase <= RUN;
+                        ticks <= '0;
+                        CAL_RUN <= 1'b1;
+                        DIV_RST <= 1'b0;
+                    end
+                RUN:
+                    if (ticks == 4'(RUN_CYCLES - 1)) begin
+                        phase <= READ;
+                        ticks <= '0;
+                        CAL_RUN <= 1'b0;
+                    end
+                READ:
+                    if (ticks == 4'(READ_CYCLES - 1)) begin
+                        phase <= SETTLE;
+                        ticks <= '0;
+                        DIV_RST <= 1'b1;
+                        step <= step + 3'd1;
+                        case (step)
+
+                            // band pair, then band within the pair
+                            3'd0: BAND <= {above_split, 1'b0};
+                            3'd1: BAND[0] <= above_split;
+
+                            // successive approximation, MSB first
+                            3'd2, 3'd3, 3'd4, 3'd5:
+                                begin
+                                    CODE <= sar_code | next_bit;
+                                    if (at_or_below || sar_code == '0)
+                                        stored <= count2[9:1];
+                                end
+
+                            // Leave the last trial in place for the neighbour window:
+                            // CODE + 1 when some bit was kept, else code 0 against
+                            // the stored count of code 1.
+                            3'd6:
+                                begin
+                                    if (at_or_below || sar_code == '0)
+                                        stored <= count2[9:1];
+                                    if (sar_code == 5'd31) begin
+                                        CODE <= sar_code;
+                                        phase <= DONE;
+                                        done <= 1'b1;
+                                    end else if (sar_code == '0)
+                                        CODE <= '0;
+                                    else
+                                        CODE <= sar_code + 5'd1;
+                                end
+
+                            // Nearer of the two neighbouring codes. A tie goes to the upper
+                            // code, because the limiter gate can pass a partial first cycle
+                            // and the count then reads about half a count high.
+                            default:
+                                begin
+                                    phase <= DONE;
+                                    done <= 1'b1;
+                                    if (CODE == '0)
+                                        CODE <= (dist_stored <= dist_now) ? 5'd1 : 5'd0;
+                                    else if (dist_stored < dist_now)
+                                        CODE <= CODE - 5'd1;
+                                end
+                        endcase
+                    end
+                DONE:
+                    ticks <= '0;
+            endcase
+        end
+
+    assign TX_EN = done;
+    assign CAL_DONE = done;
+
+endmodule
