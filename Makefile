@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias osc_core tune_dac sequencer driver limiter divider level_up
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl test signoff clean
+.PHONY: all netlists ctrl test run signoff clean
 
 all: netlists ctrl
 
@@ -23,6 +23,12 @@ build/ctrl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 
 test:
 	tclsh tests/run.tcl
+
+# the whole circuit at tt: calibration from reset, then four bits; draws the first pulse
+run: all
+	signoff sim signoff/hinpulse.toml system --corner tt
+	tclsh doc/plot_pulse.tcl build/signoff/hinpulse.sim.system/spec/system/tt/antenna.txt \
+	  12.499u 12.53u doc/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
 
 signoff: all
 	signoff run signoff/hinpulse.toml

@@ -11,18 +11,21 @@ set trials [dict get $result trials]
 txbench::figure band $band
 txbench::figure code $code
 
-# codes that bracket 750 MHz
+# codes that bracket the oscillator frequency aimed at, the one that puts the
+# antenna-current centre at 750 MHz
+set target [txbench::target_mhz]
+txbench::figure target_mhz $target
 set high [expr {$low + 1}]
 if {[dict exists $trials $low] && [dict exists $trials $high]} {
     set f_low [dict get $trials $low]
     set f_high [dict get $trials $high]
-    if {$f_low <= 750.0 && $f_high > 750.0} {
+    if {$f_low <= $target && $f_high > $target} {
         txbench::figure step_pct [expr {100.0 * ($f_high / $f_low - 1.0)}]
     } else {
-        puts "no pair of codes brackets 750 MHz: f($low) = $f_low MHz, f($high) = $f_high MHz"
+        puts "no pair of codes brackets $target MHz: f($low) is $f_low MHz, f($high) is $f_high MHz"
     }
 } else {
-    puts "no pair of codes brackets 750 MHz: the search ended at code $low"
+    puts "no pair of codes brackets $target MHz: the search ended at code $low"
 }
 
 if {[dict exists $trials $code]} {

@@ -96,6 +96,10 @@ proc txbench::supplies {} {
 # the macro's analog part in calibration mode: CAL_RUN high for a short window
 proc txbench::oscillator_mhz {band code gain} {
     variable runs
+    variable measured
+    if {[info exists measured($band,$code,$gain)]} {
+        return $measured($band,$code,$gain)
+    }
     set name "free[incr runs]"
     set body [join [list [supplies] [pins $band $code $gain 0] \
         "v_din din_s 0 0\nr_din din_s DIN 1k" \
@@ -109,7 +113,14 @@ proc txbench::oscillator_mhz {band code gain} {
         "wrdata $name.txt v(xdut.outp)-v(xdut.outn)" ".endc"] \n]
     set folder [simulate $name $body]
     set data [pulse::read [file join $folder $name.txt]]
-    return [expr {[pulse::frequency $data 9e-9 27e-9] / 1e6}]
+    set measured($band,$code,$gain) [expr {[pulse::frequency $data 9e-9 27e-9] / 1e6}]
+    return $measured($band,$code,$gain)
+}
+
+# oscillator frequency that the controller aims at, from its target count
+proc txbench::target_mhz {} {
+    variable window
+    return [expr {[ctrl_parameter TARGET2] / 2.0 / $window / 1e6}]
 }
 
 # the search of cal_ctrl, each window replaced by a short free-running run
