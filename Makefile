@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias osc_core tune_dac sequencer driver limiter divider level_up
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl test run signoff clean
+.PHONY: all netlists ctrl test run review signoff clean
 
 all: netlists ctrl
 
@@ -29,6 +29,11 @@ run: all
 	signoff sim signoff/hinpulse.toml system --corner tt
 	tclsh doc/plot_pulse.tcl build/signoff/hinpulse.sim.system/spec/system/tt/antenna.txt \
 	  12.499u 12.53u doc/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
+
+# review runs too long for CI, at tt
+review: all
+	signoff sim review/review.toml review_window --corner tt
+	signoff sim review/review.toml review_tail --corner tt
 
 signoff: all
 	signoff run signoff/hinpulse.toml

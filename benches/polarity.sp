@@ -7,18 +7,18 @@ vdvdd DVDD 0 {dvdd}
 ibias AVDD IBIAS 5u
 cibias IBIAS 0 1p
 
-* band 2, code 14 (the code the search finds at tt), top gain, transmit enabled, counting path held
+* band 2, code 7 (found by the search at tt), top gain, transmit enabled, counting path held
 vb1 b1_s 0 {dvdd}
 rb1 b1_s BAND1 1k
 vb0 BAND0 0 0
 vc4 CODE4 0 0
-vc3 c3_s 0 {dvdd}
-rc3 c3_s CODE3 1k
+vc3 CODE3 0 0
 vc2 c2_s 0 {dvdd}
 rc2 c2_s CODE2 1k
 vc1 c1_s 0 {dvdd}
 rc1 c1_s CODE1 1k
-vc0 CODE0 0 0
+vc0 c0_s 0 {dvdd}
+rc0 c0_s CODE0 1k
 vg2 GAIN2 0 {dvdd}
 vg1 GAIN1 0 {dvdd}
 vg0 GAIN0 0 {dvdd}
@@ -27,10 +27,10 @@ rtx tx_s TX_EN 1k
 vcal CAL_RUN 0 0
 vrst DIV_RST 0 {dvdd}
 
-* a positive bit at 5 ns, a negative one at 55 ns
-vdin din_s 0 pulse(0 {dvdd} 5n 80p 80p 2.42n 50n)
+* a positive bit at 5 ns, a negative one at 35 ns
+vdin din_s 0 pulse(0 {dvdd} 5n 80p 80p 2.42n 30n)
 rdin din_s DIN 1k
-vpol pol_s 0 pwl(0 0 1n 0 1.1n {dvdd} 30n {dvdd} 30.1n 0)
+vpol pol_s 0 pwl(0 0 1n 0 1.1n {dvdd} 20n {dvdd} 20.1n 0)
 rpol pol_s POL 1k
 
 xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0
@@ -41,7 +41,7 @@ xant ANTP ANTN antenna ca=4.5p la=6n
 set num_threads=1
 option method=gear reltol=1e-4 rshunt=1e12
 save v(xant.a) v(xant.b)
-tran 10p 90n
+tran 10p 65n
 wrdata antenna.txt (v(xant.a)-v(xant.b))/10
 .endc
 .end

@@ -7,13 +7,14 @@ vdvdd DVDD 0 {dvdd}
 ibias AVDD IBIAS 5u
 cibias IBIAS 0 1p
 
+* band 2, code 7, as found by the search at tt
 vb1 BAND1 0 {dvdd}
 vb0 BAND0 0 0
 vc4 CODE4 0 0
-vc3 CODE3 0 {dvdd}
+vc3 CODE3 0 0
 vc2 CODE2 0 {dvdd}
 vc1 CODE1 0 {dvdd}
-vc0 CODE0 0 0
+vc0 CODE0 0 {dvdd}
 vg2 GAIN2 0 {dvdd}
 vg1 GAIN1 0 {dvdd}
 vg0 GAIN0 0 {dvdd}

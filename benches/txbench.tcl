@@ -113,7 +113,17 @@ proc txbench::oscillator_mhz {band code gain} {
         "wrdata $name.txt v(xdut.outp)-v(xdut.outn)" ".endc"] \n]
     set folder [simulate $name $body]
     set data [pulse::read [file join $folder $name.txt]]
-    set measured($band,$code,$gain) [expr {[pulse::frequency $data 9e-9 27e-9] / 1e6}]
+
+    # a window in which the oscillator does not run counts nothing, as the
+    # divider would, and the search goes on from there
+    if {[catch {pulse::frequency $data 9e-9 27e-9} hertz]} {
+        if {![string match "*rising zero crossings*" $hertz]} {
+            error $hertz
+        }
+        puts "no oscillation at band $band, code $code: $hertz"
+        set hertz 0.0
+    }
+    set measured($band,$code,$gain) [expr {$hertz / 1e6}]
     return $measured($band,$code,$gain)
 }
 
