@@ -40,6 +40,7 @@ ccnt cnt_en 0 10f
 
 .control
 set num_threads=1
+option rshunt=1e12
 save v(avdd) v(din) v(cal) v(osc_en) v(hold) v(eq) v(inj_p) v(inj_n) v(well_hold) v(drv_en) v(load) v(cnt_en) i(vavdd)
 tran 5p 330n
 let half = v(avdd)[0] / 2

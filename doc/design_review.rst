@@ -25,13 +25,13 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R3
      - The driver pair was off and the limiter on in calibration, the reverse in a pulse, so the pulse ran 2 to 12 % below the count.
      - serious
-     - LOAD keeps the pair and its tail on with the outputs off; the limiter input is biased whenever the oscillator runs.
-     - bench limiter (row limiter_load, 0.0006 fF at tt); bench driver (row driver_load)
+     - LOAD keeps the pair and its tail on with the outputs off; the limiter input is biased whenever the oscillator runs. The loads now match, but a pulse still runs 4.9 % below the window at tt (gain 7, 3.9 % at gain 0), because the first cycles after the start are slow and a 2.5 ns pulse holds little else. The controller's target count is trimmed by that offset at tt (TARGET2 = 367), which puts the pulse centre within 1.4 % at tt.
+     - make review (review_window, row window_against_pulse, open); bench limiter (row limiter_load); bench driver (row driver_load)
    * - R4
      - A 20 mV kick on VBN_OSC makes a 2.5 ns pulse run at a lower tail current than a 250 ns window.
      - serious
-     - The tails switch through series devices; every VBN line has its own rppd and cap_cmim filter.
-     - not yet run as a bench; listed in signoff/pending
+     - The tails switch through series devices; every VBN line has its own rppd and cap_cmim filter. VBN_OSC still rises by 10 mV when the tails start, because their drains rest at 0 V and jump through the gate-drain capacitance, so a pulse runs at 4.3 % more tail current than the average of a window at tt. Open.
+     - make review (review_tail, row tail_in_pulse, open)
    * - R5
      - The search runs on the model, so model error adds to the centre error.
      - serious

@@ -28,7 +28,30 @@ The analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V), the divider and the 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), from one `signoff run signoff/hinpulse.toml` of this tree on 8 cores; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. Rows that are not met at every corner stand in signoff/pending with their reasons.
+
+| Row (specification's limit) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| centre error after the macro's own calibration, whole circuit (4 %) | 1.34 % (band 2, code 11) | 50.9 % | 77.6 % | 5.76 % (band 3, code 0) |
+| centre of the antenna current, four antennas (720 to 780 MHz) | 756 to 759 MHz | 367 to 374 MHz | 174 to 183 MHz | 796 to 798 MHz |
+| step between the codes that bracket the target (1.2 %) | 0.28 % | no bracket | no bracket | no bracket |
+| -10 dB bandwidth (450 MHz) | 616 to 617 MHz | 678 to 689 MHz | 304 to 310 MHz | 660 to 662 MHz |
+| peak antenna current, top gain (3 mA) | 3.03 to 3.21 mA | 0.91 to 0.99 mA | 1.12 to 1.29 mA | 4.95 to 5.33 mA |
+| current 5 ns after the bit, share of the peak (5 %) | 0.25 % | 5.9 % | 27 % | 0.09 % |
+| gain span over 8 codes (12 dB) | 21.5 dB | 13.0 dB | 17.4 dB | 25.2 dB |
+| smallest gain step (0 dB) | 0.80 dB | -1.40 dB | 0.10 dB | 0.96 dB |
+| correlation of the two polarities, 10 mismatch samples (-0.9) | -0.94 at worst | -0.84 at worst | -0.76 at worst | -0.95 at worst |
+| average power, 1 MHz PRF, top gain (300 uW) | 157 uW | | | |
+| peak current spread over the antennas, stretch (1 dB) | 0.49 dB | | | |
+
+The oscillator does not start at ss_cold or ss_hot (design review D1), so the search there clamps at code 31 and the pulses carry only the injection kick. At ff_cold the slowest band is still too fast, because the fine span of each band is only 1.055 to 1.08 (design review D2). The centre frequency, bandwidth and gain figures above come from the trim and gain benches, which search on short transistor runs of the oscillator in place of the model, and then run transistor pulses at the band and code found. Both searches follow the controller's rules and its target count.
+
+The whole-circuit run (system bench) took 2642 s at tt, 897 s at ss_cold, 908 s at ss_hot and 2997 s at ff_cold of ngspice analysis time on one thread each, with the four corners running side by side among the other benches, from reset through eight calibration windows and four bits.
+
+![pulse at tt](doc/img/pulse_tt.png)
+
+The plot is drawn by `make run` (doc/plot_pulse.tcl) from the whole-circuit run at tt.
+
 
 ## Using it
 
