@@ -15,12 +15,12 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R1
      - ss 70 C and ff 0 C put the untrimmed oscillator at about 590 and 910 MHz, a spread of 1.5 that 31 steps of 1.2 % cannot span.
      - serious
-     - Corners tt, ss_cold, ss_hot and ff_cold; four capacitor bands chosen by two windows before the 5-bit search; clamps at 0 and 31.
+     - Corners tt, ss_cold, ss_hot and ff_cold; four capacitor bands chosen by two windows before the 5-bit search; clamps at 0 and 31. At tt the bands cover 687 to 853 MHz (f(0) and f(31) of bands 3 to 0: 687/733, 721/774, 761/821, 805/853 MHz); at ff_cold 782 to 988 MHz, so the search clamps at band 3, code 0 there. Open (D1, D2).
      - bench bands (f(0) and f(31) of each band, rows fine_span and band_overlap); trim (tune_step, centre_freq)
    * - R2
      - Mirrors of ratio 11 put their poles near 0.45 GHz, so the antenna centre falls below the counted frequency.
      - serious
-     - Mirror ratio 2, every mirror at high overdrive. The pole reaches only 1.34 GHz at ss_hot (D4).
+     - Mirror ratio 2.27, every mirror at high overdrive. The pole reaches only 1.26 GHz at ss_hot (D4). At tt the antenna centre lies 2.9 % above the oscillator in a window (757.7 against 735.9 MHz at band 2, code 7).
      - trim prints osc_mhz beside fc_mhz; bench driver (pole_ghz, row driver_pole)
    * - R3
      - The driver pair was off and the limiter on in calibration, the reverse in a pulse, so the pulse ran 2 to 12 % below the count.
@@ -35,13 +35,13 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R5
      - The search runs on the model, so model error adds to the centre error.
      - serious
-     - The model will take its tuning curve from the transistor sweeps of the same corner. The model is not built; trim searches on short transistor runs until it is.
+     - The model will take its tuning curve from the transistor sweeps of the same corner. The model is not built; trim searches on short transistor runs until it is. At tt that search found band 2, code 7, while the whole circuit's own calibration found band 2, code 11, because a 250 ns window also counts the slow first cycles (R3); both put the pulse centre within 1.4 % of 750 MHz.
      - model bench, not built; listed in signoff/pending
    * - R6
      - The whole circuit with 2 us of oscillation may take hours a corner.
      - serious
      - No forced step, maximum step 200 ps, reltol 1e-3 in the system bench, only the antenna and controller nodes saved.
-     - CPU time of the system bench, recorded in the README
+     - CPU time of the system bench, recorded in the README (2642 s at tt, 2997 s at ff_cold, one thread each)
    * - R7
      - With EQ and HOLD ending the window, the limiter rests at mid-rail and the divider state is lost before the read.
      - serious
@@ -50,7 +50,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R8
      - The varactor stays in depletion, so the fine span is about 1.2 at ss, short of the old 1.30.
      - serious
-     - Four bands; the varactors dominate the timing capacitance. The kit's model gives a much smaller span (D2).
+     - Four bands; the varactors dominate the timing capacitance. The kit's model gives a much smaller span, 1.060 at tt and 1.080 at ff_cold (D2).
      - bench bands (row fine_span)
    * - R9
      - Bits sent before CAL_DONE fire full pulses at trial codes.

@@ -36,9 +36,9 @@ The sequencer drives every strobe at AVDD level, from DIN, POL, CAL and TX_EN (l
 | INJ_P | high: injection for a positive pulse (POL high) | bit rises | OSC_EN rises |
 | INJ_N | high: injection for a negative pulse (POL low) | bit rises | OSC_EN rises |
 | LOAD | high: driver outputs held off, input pair and tail as in a pulse | TX_EN falls | TX_EN rises |
-| CNT_EN | high: limiter passes its clock to the divider | CAL rises + 3 ns | CAL falls + 3 ns |
+| CNT_EN | high: limiter passes its clock to the divider | CAL rises + 3 ns | CAL falls + 3 ns, about 1 ns before OSC_EN falls |
 
-The bit is (DIN and TX_EN) or CAL. OSC_EN is the bit delayed equally on both edges, so its width is that of DIN within 0.15 ns. CNT_EN falls while OSC_EN is still high. A positive pulse makes the first half-cycle of the antenna current flow from ANTP through the antenna into ANTN.
+The bit is (DIN and TX_EN) or CAL or CNT_EN. CNT_EN is one of its inputs so that, in a calibration window, OSC_EN falls about 1 ns after CNT_EN and the count never includes the release. OSC_EN is the bit delayed equally on both edges, so its width is that of DIN within 0.15 ns. HOLD, WELL_HOLD, DRV_EN and the injection start from an unstarved copy of the bit gate, so the injection lasts from the bit's rise to OSC_EN's rise (about 1 ns). A positive pulse makes the first half-cycle of the antenna current flow from ANTP through the antenna into ANTN.
 
 ## Logic-level pins
 
