@@ -1,13 +1,12 @@
 # oscillator tail current in the middle of a 2.5 ns pulse against its average
 # over a 250 ns calibration window, at the band and code that the search
 # finds (or BAND CODE given), top gain
-source [file join [file dirname [info script]] txbench.tcl]
-
 namespace eval review {
     variable gain 7
     variable middle 1.5e-9
     variable din_start 5e-9
 }
+source [file join [file dirname [info script]] review_common.tcl]
 
 # channel current of both series switches (M7, M8), read as the PSP model's
 # ids inside the kit's sg13_hv_nmos subcircuit, so no probe source is added
@@ -20,30 +19,20 @@ proc review::body {name band code mode} {
     variable din_start
     set window $txbench::window
     if {$mode eq "window"} {
-        set tx_en 0
         set din 0
         set cal "pulse(0 {dvdd} 2n 80p 80p [expr {$window - 80e-12}] 1u)"
         set stop [expr {$window + 8e-9}]
         set step 20p
     } else {
-        set tx_en 1
         set din "pulse(0 {dvdd} $din_start 80p 80p 2.42n 100n)"
         set cal 0
         set stop 10n
         set step 5p
     }
     lassign [tail_vectors] m7 m8
-    return [join [list [txbench::supplies] [txbench::pins $band $code $gain $tx_en] \
-        "v_din din_s 0 $din\nr_din din_s DIN 1k" \
-        "v_pol pol_s 0 [expr {$mode eq {window} ? 0 : {pwl(0 0 1n 0 1.08n {dvdd})}}]\nr_pol pol_s POL 1k" \
-        "v_rst rst_s 0 {dvdd}\nr_rst rst_s DIV_RST 1k" \
-        "v_cal cal_s 0 $cal\nr_cal cal_s CAL_RUN 1k" \
-        "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
-        "xant ANTP ANTN antenna ca=4.5p la=6n" \
-        ".control" "set num_threads=1" "option method=gear reltol=1e-4 rshunt=1e12" \
-        "save $m7 $m8 v(xdut.osc_en) v(xdut.cnt_en) v(xdut.vbn_osc) v(avdd)" "tran $step $stop" \
-        "wrdata $name.txt $m7+$m8 v(xdut.osc_en)/v(avdd) v(xdut.cnt_en)/v(avdd) v(xdut.vbn_osc)" \
-        ".endc"] \n]
+    return [deck $band $code $gain $mode $din $cal $step $stop \
+        "$m7 $m8 v(xdut.osc_en) v(xdut.cnt_en) v(xdut.vbn_osc) v(avdd)" \
+        "$name.txt $m7+$m8 v(xdut.osc_en)/v(avdd) v(xdut.cnt_en)/v(avdd) v(xdut.vbn_osc)"]
 }
 
 proc review::run {band code mode} {
@@ -51,21 +40,6 @@ proc review::run {band code mode} {
     set folder [txbench::simulate $name [body $name $band $code $mode]]
     set file [file join $folder $name.txt]
     return [lmap index {0 1 2 3} {pulse::read $file $index}]
-}
-
-proc review::edge {data level rising {after 0.0}} {
-    set tp ""
-    foreach time [dict get $data t] value [dict get $data y] {
-        if {$tp ne "" && $time > $after} {
-            if {($rising && $yp < $level && $value >= $level)
-                    || (!$rising && $yp > $level && $value <= $level)} {
-                return [expr {$tp + ($time - $tp) * ($level - $yp) / ($value - $yp)}]
-            }
-        }
-        set tp $time
-        set yp $value
-    }
-    error "no [expr {$rising ? {rising} : {falling}}] crossing of $level after $after s"
 }
 
 # time average by the trapezoid rule, ends interpolated

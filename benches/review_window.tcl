@@ -1,40 +1,30 @@
 # oscillator frequency in a calibration window against a 2.5 ns pulse, at the
 # band and code that the search finds (or BAND CODE given), gain codes 0 and 7
-source [file join [file dirname [info script]] txbench.tcl]
-
 namespace eval review {
     variable cal_start 2e-9
     variable read_start 12e-9
     variable read_end 52e-9
     variable settle 0.7e-9
 }
+source [file join [file dirname [info script]] review_common.tcl]
 
 proc review::body {name band code gain mode} {
     variable cal_start
     variable read_end
     if {$mode eq "window"} {
-        set tx_en 0
         set din 0
         set cal "pulse(0 {dvdd} $cal_start 80p 80p [expr {$read_end + 8e-9}] 200n)"
         set stop [expr {$read_end + 0.5e-9}]
         set step 10p
     } else {
-        set tx_en 1
         set din "pulse(0 {dvdd} 5n 80p 80p 2.42n 100n)"
         set cal 0
         set stop 10n
         set step 5p
     }
-    return [join [list [txbench::supplies] [txbench::pins $band $code $gain $tx_en] \
-        "v_din din_s 0 $din\nr_din din_s DIN 1k" \
-        "v_pol pol_s 0 [expr {$mode eq {window} ? 0 : {pwl(0 0 1n 0 1.08n {dvdd})}}]\nr_pol pol_s POL 1k" \
-        "v_rst rst_s 0 {dvdd}\nr_rst rst_s DIV_RST 1k" \
-        "v_cal cal_s 0 $cal\nr_cal cal_s CAL_RUN 1k" \
-        "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
-        "xant ANTP ANTN antenna ca=4.5p la=6n" \
-        ".control" "set num_threads=1" "option method=gear reltol=1e-4 rshunt=1e12" \
-        "save v(xdut.outp) v(xdut.outn) v(xdut.osc_en) v(avdd)" "tran $step $stop" \
-        "wrdata $name.txt v(xdut.outp)-v(xdut.outn) v(xdut.osc_en)/v(avdd)" ".endc"] \n]
+    return [deck $band $code $gain $mode $din $cal $step $stop \
+        "v(xdut.outp) v(xdut.outn) v(xdut.osc_en) v(avdd)" \
+        "$name.txt v(xdut.outp)-v(xdut.outn) v(xdut.osc_en)/v(avdd)"]
 }
 
 proc review::run {band code gain mode} {
@@ -42,22 +32,6 @@ proc review::run {band code gain mode} {
     set folder [txbench::simulate $name [body $name $band $code $gain $mode]]
     set file [file join $folder $name.txt]
     return [list [pulse::read $file 0] [pulse::read $file 1]]
-}
-
-# time where a record crosses level in the given direction, linear
-proc review::edge {data level rising {after 0.0}} {
-    set tp ""
-    foreach time [dict get $data t] value [dict get $data y] {
-        if {$tp ne "" && $time > $after} {
-            if {($rising && $yp < $level && $value >= $level)
-                    || (!$rising && $yp > $level && $value <= $level)} {
-                return [expr {$tp + ($time - $tp) * ($level - $yp) / ($value - $yp)}]
-            }
-        }
-        set tp $time
-        set yp $value
-    }
-    error "no [expr {$rising ? {rising} : {falling}}] crossing of $level after $after s"
 }
 
 # cubic through four samples, evaluated at time
