@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias osc_core tune_dac sequencer driver limiter divider level_up
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl test run review signoff clean
+.PHONY: all deps netlists ctrl test run review signoff clean
 
-all: netlists ctrl
+all: netlists ctrl layout
 
 netlists: $(NETLISTS)
 
@@ -21,11 +21,14 @@ build/ctrl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+deps:
+	.ci/deps
+
 test:
 	tclsh tests/run.tcl
 
 # the whole circuit at tt: calibration from reset, then four bits; draws the first pulse
-run: all
+run: deps all
 	signoff sim signoff/hinpulse.toml system --corner tt
 	tclsh doc/plot_pulse.tcl build/signoff/hinpulse.sim.system/spec/system/tt/antenna.txt \
 	  12.499u 12.53u doc/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
@@ -40,3 +43,22 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# osc_core layout: Magic draws it from layout/osc_core.tcl, KLayout adds the resistor implants
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+.PHONY: layout layout-plot
+
+layout: build/layout/osc_core.gds
+
+build/layout/osc_core.gds: layout/osc_core.tcl layout/draw.tcl layout/implants.py
+	@mkdir -p $(@D)
+	@rm -f $(@D)/osc_core_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > $(@D)/osc_core.log 2>&1
+	@test -s $(@D)/osc_core_magic.gds || { echo "magic wrote no layout, see $(@D)/osc_core.log"; exit 1; }
+	@grep '^magic drc' $(@D)/osc_core.log
+	klayout -zz -r layout/implants.py -rd input=$(@D)/osc_core_magic.gds -rd output=$@
+
+layout-plot: build/layout/osc_core.gds
+	klayout -zz -r layout/plot.py -rd input=$< -rd output=doc/img/osc_core_layout.png -rd layers=$(LAYERS)

@@ -8,7 +8,7 @@ proc review::deck {band code gain mode din cal step stop save wrdata} {
         "v_pol pol_s 0 [expr {$mode eq {window} ? 0 : {pwl(0 0 1n 0 1.08n {dvdd})}}]\nr_pol pol_s POL 1k" \
         "v_rst rst_s 0 {dvdd}\nr_rst rst_s DIV_RST 1k" \
         "v_cal cal_s 0 $cal\nr_cal cal_s CAL_RUN 1k" \
-        "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
+        "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
         "xant ANTP ANTN antenna ca=4.5p la=6n" \
         ".control" "set num_threads=1" "option method=gear reltol=1e-4 rshunt=1e12" \
         "save $save" "tran $step $stop" "wrdata $wrdata" ".endc"] \n]

@@ -19,38 +19,40 @@ rrst rst_s RST_N 1k
 vdin din_s 0 pwl(0 0
 + 2u 0 2.0001u {dvdd} 2.0025u {dvdd} 2.0026u 0
 + 6u 0 6.0001u {dvdd} 6.0025u {dvdd} 6.0026u 0
-+ 12.5u 0 12.5001u {dvdd} 12.5025u {dvdd} 12.5026u 0
-+ 12.55u 0 12.5501u {dvdd} 12.5525u {dvdd} 12.5526u 0
-+ 12.6u 0 12.6001u {dvdd} 12.6025u {dvdd} 12.6026u 0
-+ 12.65u 0 12.6501u {dvdd} 12.6525u {dvdd} 12.6526u 0)
++ 14.5u 0 14.5001u {dvdd} 14.5025u {dvdd} 14.5026u 0
++ 14.55u 0 14.5501u {dvdd} 14.5525u {dvdd} 14.5526u 0
++ 14.6u 0 14.6001u {dvdd} 14.6025u {dvdd} 14.6026u 0
++ 14.65u 0 14.6501u {dvdd} 14.6525u {dvdd} 14.6526u 0)
 rdin din_s DIN 1k
-vpol pol_s 0 pwl(0 0 100n 0 100.1n {dvdd} 12.52u {dvdd} 12.5201u 0 12.57u 0 12.5701u {dvdd}
-+ 12.62u {dvdd} 12.6201u 0)
+vpol pol_s 0 pwl(0 0 100n 0 100.1n {dvdd} 14.52u {dvdd} 14.5201u 0 14.57u 0 14.5701u {dvdd}
++ 14.62u {dvdd} 14.6201u 0)
 rpol pol_s POL 1k
 vg2 GAIN2 0 {dvdd}
 vg1 GAIN1 0 {dvdd}
 vg0 GAIN0 0 {dvdd}
 
 xdut AVDD DVDD 0 IBIAS REFCLK RST_N DIN POL GAIN2 GAIN1 GAIN0 CAL_DONE
-+ BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 ANTP ANTN hinpulse
++ BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 ANTP ANTN hinpulse
 xant ANTP ANTN antenna ca=4.5p la=6n
 
 .control
 set num_threads=1
 option method=gear reltol=1e-3 rshunt=1e12
-save v(xant.a) v(xant.b) v(CAL_DONE) v(BAND1) v(BAND0) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
-tran 20p 12.7u 0 200p
+save v(xant.a) v(xant.b) v(CAL_DONE) v(BAND3) v(BAND2) v(BAND1) v(BAND0) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
+tran 20p 14.7u 0 200p
 rusage time
 let iant = (v(xant.a)-v(xant.b))/10
 meas tran cal_time_us when v(CAL_DONE)=0.6 rise=1
-meas tran b1 find v(BAND1) at=12.4u
-meas tran b0 find v(BAND0) at=12.4u
-meas tran c4 find v(CODE4) at=12.4u
-meas tran c3 find v(CODE3) at=12.4u
-meas tran c2 find v(CODE2) at=12.4u
-meas tran c1 find v(CODE1) at=12.4u
-meas tran c0 find v(CODE0) at=12.4u
-let band = (b1 gt 0.6)*2 + (b0 gt 0.6)
+meas tran b3 find v(BAND3) at=14.4u
+meas tran b2 find v(BAND2) at=14.4u
+meas tran b1 find v(BAND1) at=14.4u
+meas tran b0 find v(BAND0) at=14.4u
+meas tran c4 find v(CODE4) at=14.4u
+meas tran c3 find v(CODE3) at=14.4u
+meas tran c2 find v(CODE2) at=14.4u
+meas tran c1 find v(CODE1) at=14.4u
+meas tran c0 find v(CODE0) at=14.4u
+let band = (b3 gt 0.6)*8 + (b2 gt 0.6)*4 + (b1 gt 0.6)*2 + (b0 gt 0.6)
 let code = (c4 gt 0.6)*16 + (c3 gt 0.6)*8 + (c2 gt 0.6)*4 + (c1 gt 0.6)*2 + (c0 gt 0.6)
 echo "band = $&band"
 echo "code = $&code"

@@ -8,7 +8,7 @@ set blocked [pulse::peak $data 1.9e-6 2.05e-6]
 set blocked [expr {max($blocked, [pulse::peak $data 5.9e-6 6.05e-6])}]
 puts [format "blocked_ua = %.4g" [expr {$blocked * 1e6}]]
 
-set starts {12.5e-6 12.55e-6 12.6e-6 12.65e-6}
+set starts {14.5e-6 14.55e-6 14.6e-6 14.65e-6}
 set signs {1 -1 1 -1}
 set reference [dict create]
 set worst 0.0

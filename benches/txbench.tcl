@@ -37,7 +37,7 @@ proc txbench::bits {value width} {
 }
 
 # one ngspice run in the bench folder; any error voids it
-proc txbench::simulate {name body} {
+proc txbench::simulate {name body {tops {antenna hinpulse_tx}}} {
     variable root
     set folder [env SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
@@ -46,7 +46,11 @@ proc txbench::simulate {name body} {
     puts $channel ".include [env SIGNOFF_HEADER]"
     puts $channel ".include [env SIGNOFF_NETLIST]"
     puts $channel ".include [file join $root spice antenna.spice]"
-    puts $channel ".include [file join $root spice hinpulse_tx.spice]"
+    foreach top $tops {
+        if {$top ne "antenna"} {
+            puts $channel ".include [file join $root spice $top.spice]"
+        }
+    }
     puts $channel $body
     puts $channel ".end"
     close $channel
@@ -77,7 +81,7 @@ proc txbench::pin {node level} {
 
 proc txbench::pins {band code gain tx_en} {
     set lines {}
-    foreach node {BAND1 BAND0} level [bits $band 2] { lappend lines [pin $node $level] }
+    foreach node {BAND3 BAND2 BAND1 BAND0} level [bits $band 4] { lappend lines [pin $node $level] }
     foreach node {CODE4 CODE3 CODE2 CODE1 CODE0} level [bits $code 5] { lappend lines [pin $node $level] }
     foreach node {GAIN2 GAIN1 GAIN0} level [bits $gain 3] { lappend lines [pin $node $level] }
     lappend lines [pin TX_EN $tx_en]
@@ -106,7 +110,7 @@ proc txbench::oscillator_mhz {band code gain} {
         "v_pol pol_s 0 0\nr_pol pol_s POL 1k" \
         "v_rst rst_s 0 {dvdd}\nr_rst rst_s DIV_RST 1k" \
         "v_cal cal_s 0 pulse(0 {dvdd} 2n 80p 80p 26n 100n)\nr_cal cal_s CAL_RUN 1k" \
-        "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
+        "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
         "xant ANTP ANTN antenna ca=4.5p la=6n" \
         ".control" "set num_threads=1" "option method=gear reltol=1e-4 rshunt=1e12" \
         "save v(xdut.outp) v(xdut.outn)" "tran 10p 28n" \
@@ -127,23 +131,80 @@ proc txbench::oscillator_mhz {band code gain} {
     return $measured($band,$code,$gain)
 }
 
+# osc_core alone with its next stages (driver in calibration mode, limiter,
+# tune_dac and bias), running from idle for 20 ns; returns MHz over 10 to 20 ns
+proc txbench::core_mhz {band code} {
+    variable runs
+    set name "core[incr runs]"
+    set lines [list "vavdd AVDD 0 {vdd}" "vdvdd DVDD 0 {dvdd}" "vbsup BSUP 0 {vdd}" "ibias BSUP IBIAS 5u" \
+        "xbias IBIAS VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD 0 bias"]
+    foreach node {BAND3 BAND2 BAND1 BAND0} level [bits $band 4] {
+        lappend lines [level_pin $node $level]
+    }
+    foreach node {CODE4 CODE3 CODE2 CODE1 CODE0} level [bits $code 5] {
+        lappend lines [level_pin $node $level] [level_pin ${node}_N [expr {1 - $level}]]
+    }
+    lappend lines \
+        "xdac CODE4 CODE3 CODE2 CODE1 CODE0 CODE4_N CODE3_N CODE2_N CODE1_N CODE0_N VTUNE AVDD 0 tune_dac" \
+        [strobe HOLD 2n] [strobe WELL_HOLD 2n] [strobe DRV_EN 2n] [strobe LIM_EN 2n] \
+        [strobe OSC_EN 3n] [strobe EQ 3n] [level_pin LOAD 1] [level_pin CNT_EN 0] \
+        "vinjp INJ_P_s 0 pwl(0 0 2n 0 2.08n {vdd} 3n {vdd} 3.08n 0)\nrinjp INJ_P_s INJ_P 300" \
+        [level_pin INJ_N 0] \
+        "xosc OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD BAND3 BAND2 BAND1 BAND0 VTUNE VBN_OSC OUTP OUTN AVDD 0 osc_core" \
+        "xdrv OUTP OUTN DRV_EN LOAD AVDD AVDD AVDD VBN_DRV ANTP ANTN AVDD 0 driver" \
+        "xant ANTP ANTN antenna ca=4.5p la=6n" \
+        "xlim OUTP OUTN LIM_EN CNT_EN VBN_LIM CLK AVDD DVDD 0 limiter" "cclk CLK 0 10f" \
+        ".control" "set num_threads=1" "option method=gear reltol=1e-4 rshunt=1e12" \
+        "save v(outp) v(outn)" "tran 5p 20n" "wrdata $name.txt v(outp)-v(outn)" ".endc"
+    set folder [simulate $name [join $lines \n] {}]
+    set data [pulse::read [file join $folder $name.txt]]
+    return [expr {[pulse::frequency $data 10e-9 20e-9] / 1e6}]
+}
+
+# AVDD-level static input through 1 kohm, and a strobe rising with 80 ps edges
+proc txbench::level_pin {node level} {
+    set name [string tolower $node]
+    return "v_$name ${name}_s 0 [expr {$level ? {{vdd}} : 0}]\nr_$name ${name}_s $node 1k"
+}
+
+proc txbench::strobe {node time} {
+    set name [string tolower $node]
+    return "v_$name ${name}_s 0 pwl(0 0 $time 0 [expr {[pulse::Time $time] + 80e-12}] {vdd})\nr_$name ${name}_s $node 300"
+}
+
 # oscillator frequency that the controller aims at, from its target count
 proc txbench::target_mhz {} {
     variable window
     return [expr {[ctrl_parameter TARGET2] / 2.0 / $window / 1e6}]
 }
 
+# band split of cal_ctrl between bands b and b + 1, in half counts
+proc txbench::band_split2 {band} {
+    set target2 [ctrl_parameter TARGET2]
+    set unit [ctrl_parameter BAND_UNIT_PERMILLE]
+    set split $target2
+    while {$split * $split * (1000 + $band * $unit) <=
+           $target2 * $target2 * (1000 + ($band + 1) * $unit)} {
+        incr split
+    }
+    return $split
+}
+
 # the search of cal_ctrl, each window replaced by a short free-running run
 proc txbench::search {gain} {
     variable window
     set target2 [ctrl_parameter TARGET2]
-    set split2 [ctrl_parameter BAND_SPLIT2]
     set trials {}
 
-    set count2 [expr {2 * round([oscillator_mhz 1 16 $gain] * 1e6 * $window)}]
-    set band [expr {$count2 > $split2 ? 2 : 0}]
-    set count2 [expr {2 * round([oscillator_mhz $band 16 $gain] * 1e6 * $window)}]
-    if {$count2 > $split2} { incr band }
+    # band, MSB first, each window at the highest band below the bit under trial
+    set band 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$band + (1 << $bit) - 1}]
+        set count2 [expr {2 * round([oscillator_mhz $trial 16 $gain] * 1e6 * $window)}]
+        if {$count2 > [band_split2 $trial]} {
+            set band [expr {$band | (1 << $bit)}]
+        }
+    }
 
     set code 0
     set kept ""
@@ -183,7 +244,7 @@ proc txbench::pulse_run {band code gain pol antenna} {
         "v_pol pol_s 0 [expr {$pol ? {pwl(0 0 1n 0 1.08n {dvdd})} : 0}]\nr_pol pol_s POL 1k" \
         "v_rst rst_s 0 {dvdd}\nr_rst rst_s DIV_RST 1k" \
         "v_cal cal_s 0 0\nr_cal cal_s CAL_RUN 1k" \
-        "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
+        "xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx" \
         "xant ANTP ANTN antenna ca=$ca la=$la" \
         ".control" "set num_threads=1" "option method=gear reltol=1e-4 rshunt=1e12" \
         "save v(xant.a) v(xant.b)" "tran 10p 30n" \

@@ -2,12 +2,12 @@
 
 module cal_ctrl #(
     parameter int TARGET2 = 367,
-    parameter int BAND_SPLIT2 = 389
+    parameter int BAND_UNIT_PERMILLE = 30
 ) (
     input  logic       REFCLK,
     input  logic       RST_N,
     input  logic [3:0] Q,
-    output logic [1:0] BAND,
+    output logic [3:0] BAND,
     output logic [4:0] CODE,
     output logic       CAL_RUN,
     output logic       DIV_RST,
@@ -25,7 +25,7 @@ module cal_ctrl #(
     logic       rst_n_sync;
     phase_t     phase;
     logic [3:0] ticks;
-    logic [2:0] step;
+    logic [3:0] step;
     logic [8:0] stored;
     logic       done;
     logic [4:0] q3_falls;
@@ -57,8 +57,42 @@ module cal_ctrl #(
     logic [9:0]  dist_now;
     logic [9:0]  dist_stored;
 
+    // Band b holds b units of BAND_UNIT_PERMILLE of the base capacitance, so
+    // f(b) / f(b + 1) = (1000 + (b + 1) u) / (1000 + b u). The split between
+    // bands b and b + 1 is the target times the square root of that ratio, in
+    // half counts, rounded up.
+    function automatic int band_split2(input int band);
+        int split;
+        split = TARGET2;
+        while (split * split * (1000 + band * BAND_UNIT_PERMILLE) <=
+               TARGET2 * TARGET2 * (1000 + (band + 1) * BAND_UNIT_PERMILLE))
+            split++;
+        return split;
+    endfunction
+
+    logic [9:0] split2;
+
+    always_comb
+        case (BAND)
+            4'd0:  split2 = 10'(band_split2(0));
+            4'd1:  split2 = 10'(band_split2(1));
+            4'd2:  split2 = 10'(band_split2(2));
+            4'd3:  split2 = 10'(band_split2(3));
+            4'd4:  split2 = 10'(band_split2(4));
+            4'd5:  split2 = 10'(band_split2(5));
+            4'd6:  split2 = 10'(band_split2(6));
+            4'd7:  split2 = 10'(band_split2(7));
+            4'd8:  split2 = 10'(band_split2(8));
+            4'd9:  split2 = 10'(band_split2(9));
+            4'd10: split2 = 10'(band_split2(10));
+            4'd11: split2 = 10'(band_split2(11));
+            4'd12: split2 = 10'(band_split2(12));
+            4'd13: split2 = 10'(band_split2(13));
+            default: split2 = 10'(band_split2(14));
+        endcase
+
     assign count2 = {q3_falls, Q, 1'b0};
-    assign above_split = count2 > 10'(BAND_SPLIT2);
+    assign above_split = count2 > split2;
     assign at_or_below = count2 <= 10'(TARGET2);
 
     assign diff_now = {1'b0, count2} - 11'(TARGET2);
@@ -66,12 +100,12 @@ module cal_ctrl #(
     assign dist_now = diff_now[10] ? 10'(-diff_now) : diff_now[9:0];
     assign dist_stored = diff_stored[10] ? 10'(-diff_stored) : diff_stored[9:0];
 
-    // code bit under trial in steps 2 to 6
+    // code bit under trial in steps 4 to 8
     logic [4:0] trial_bit;
     logic [4:0] next_bit;
     logic [4:0] sar_code;
 
-    assign trial_bit = 5'b10000 >> (step - 3'd2);
+    assign trial_bit = 5'b10000 >> (step - 4'd4);
     assign next_bit = trial_bit >> 1;
     assign sar_code = at_or_below ? CODE : (CODE & ~trial_bit);
 
@@ -81,7 +115,7 @@ module cal_ctrl #(
             phase <= SETTLE;
             ticks <= '0;
             step <= '0;
-            BAND <= 2'b01;
+            BAND <= 4'b0111;
             CODE <= 5'b10000;
             stored <= '0;
             CAL_RUN <= 1'b0;
@@ -108,15 +142,19 @@ module cal_ctrl #(
                         phase <= SETTLE;
                         ticks <= '0;
                         DIV_RST <= 1'b1;
-                        step <= step + 3'd1;
+                        step <= step + 4'd1;
                         case (step)
 
-                            // band pair, then band within the pair
-                            3'd0: BAND <= {above_split, 1'b0};
-                            3'd1: BAND[0] <= above_split;
+                            // Band search, MSB first. Each window runs at the highest
+                            // band below the bit under trial, and the bit is kept when
+                            // that band still counts above its split with the next.
+                            4'd0: BAND <= {above_split, 3'b011};
+                            4'd1: BAND <= {BAND[3], above_split, 2'b01};
+                            4'd2: BAND <= {BAND[3:2], above_split, 1'b0};
+                            4'd3: BAND[0] <= above_split;
 
                             // successive approximation, MSB first
-                            3'd2, 3'd3, 3'd4, 3'd5:
+                            4'd4, 4'd5, 4'd6, 4'd7:
                                 begin
                                     CODE <= sar_code | next_bit;
                                     if (at_or_below || sar_code == '0)
@@ -126,7 +164,7 @@ module cal_ctrl #(
                             // Leave the last trial in place for the neighbour window:
                             // CODE + 1 when some bit was kept, else code 0 against
                             // the stored count of code 1.
-                            3'd6:
+                            4'd8:
                                 begin
                                     if (at_or_below || sar_code == '0)
                                         stored <= count2[9:1];

@@ -1,5 +1,5 @@
 * hinpulse_tx: every analog block of hinpulse, with the wire loads between them
-.subckt hinpulse_tx AVDD DVDD VSS IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0
+.subckt hinpulse_tx AVDD DVDD VSS IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND3 BAND2 BAND1 BAND0
 + CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN
 
 * bias
@@ -13,6 +13,8 @@ xup_txen TX_EN txen_h txen_hn DVDD AVDD VSS level_up
 xup_g2 GAIN2 g2_h g2_hn DVDD AVDD VSS level_up
 xup_g1 GAIN1 g1_h g1_hn DVDD AVDD VSS level_up
 xup_g0 GAIN0 g0_h g0_hn DVDD AVDD VSS level_up
+xup_b3 BAND3 b3_h b3_hn DVDD AVDD VSS level_up
+xup_b2 BAND2 b2_h b2_hn DVDD AVDD VSS level_up
 xup_b1 BAND1 b1_h b1_hn DVDD AVDD VSS level_up
 xup_b0 BAND0 b0_h b0_hn DVDD AVDD VSS level_up
 xup_c4 CODE4 c4_h c4_hn DVDD AVDD VSS level_up
@@ -29,7 +31,7 @@ xseq din_h pol_h cal_h txen_h VBN_DLY OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD DRV_E
 xdac c4_h c3_h c2_h c1_h c0_h c4_hn c3_hn c2_hn c1_hn c0_hn VTUNE AVDD VSS tune_dac
 
 * oscillator
-xosc OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD b1_h b0_h VTUNE VBN_OSC OUTP OUTN AVDD VSS osc_core
+xosc OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD b3_h b2_h b1_h b0_h VTUNE VBN_OSC OUTP OUTN AVDD VSS osc_core
 
 * antenna driver
 xdrv OUTP OUTN DRV_EN LOAD g2_h g1_h g0_h VBN_DRV ANTP ANTN AVDD VSS driver

@@ -5,19 +5,19 @@ module cal_ctrl_tb;
     localparam real REF_PERIOD = 62.5;
     localparam real COUNT_MHZ = 4.0;
 
-    // the target and the band split are the controller's own constants
+    // the target and the band unit are the controller's own constants
     real TARGET_MHZ;
-    real DESIGN_RATIO;
+    real DESIGN_UNIT;
     initial begin
         TARGET_MHZ = COUNT_MHZ * dut.TARGET2 / 2.0;
-        DESIGN_RATIO = (1.0 * dut.BAND_SPLIT2 / dut.TARGET2) ** 2;
+        DESIGN_UNIT = dut.BAND_UNIT_PERMILLE / 1000.0;
     end
     localparam real EPS = 1.0e-3;
 
     logic       REFCLK = 1'b0;
     logic       RST_N = 1'b0;
     logic [3:0] Q;
-    logic [1:0] BAND;
+    logic [3:0] BAND;
     logic [4:0] CODE;
     logic       CAL_RUN;
     logic       DIV_RST;
@@ -56,8 +56,8 @@ module cal_ctrl_tb;
     task automatic fail(input string what);
         failures++;
         if (failures <= 40)
-            $display("FAIL at %0.3f ns: %s (f0 %0.2f MHz, ratio %0.3f, band %0d, code %0d)",
-                     $realtime, what, model.f0_mhz, model.band_ratio, BAND, CODE);
+            $display("FAIL at %0.3f ns: %s (f0 %0.2f MHz, unit %0.4f, band %0d, code %0d)",
+                     $realtime, what, model.f0_mhz, model.band_unit, BAND, CODE);
     endtask
 
     // timing monitors
@@ -122,7 +122,7 @@ module cal_ctrl_tb;
         real d;
         nearest_band = 0;
         best = 1.0e9;
-        for (int b = 0; b < 4; b++) begin
+        for (int b = 0; b < 16; b++) begin
             d = $ln(model.freq_mhz(b, 16) / TARGET_MHZ);
             if (d < 0) d = -d;
             if (d < best) begin
@@ -165,11 +165,12 @@ module cal_ctrl_tb;
         b = BAND;
         c = CODE;
 
-        // The band split sits at a fixed ratio to the target whatever the model's
-        // ratio, and a split off the true midpoint moves the distance difference by
-        // twice its offset, so the neighbour is accepted within that plus two counts.
+        // The band splits follow the design's band unit whatever the model's, and
+        // a split off the true midpoint moves the distance difference by twice its
+        // offset, so the neighbour is accepted within that plus two counts.
         b_best = nearest_band();
-        band_tolerance = $ln(model.band_ratio / DESIGN_RATIO);
+        band_tolerance = $ln((1.0 + (b_best + 1) * model.band_unit) / (1.0 + b_best * model.band_unit)) -
+                         $ln((1.0 + (b_best + 1) * DESIGN_UNIT) / (1.0 + b_best * DESIGN_UNIT));
         if (band_tolerance < 0)
             band_tolerance = -band_tolerance;
         band_tolerance += 2.0 * $ln(1.0 + 2.0 / dut.TARGET2);
@@ -180,18 +181,20 @@ module cal_ctrl_tb;
         c_best = nearest_code(b);
         if ((code_distance(b, c) - code_distance(b, c_best)) / COUNT_MHZ > worst_excess)
             worst_excess = (code_distance(b, c) - code_distance(b, c_best)) / COUNT_MHZ;
-        if (c != c_best && !((c - c_best == 1 || c_best - c == 1) &&
-                             code_distance(b, c) - code_distance(b, c_best) <= COUNT_MHZ))
+        // A fine step is smaller than one count, so the search may end some codes
+        // away from the nearest, but never more than one count further from the target.
+        if (code_distance(b, c) - code_distance(b, c_best) > COUNT_MHZ)
             fail($sformatf("code %0d, nearest is %0d", c, c_best));
 
         // clamps
+        // clamps, to the end code or a code that counts the same within one count
         if (model.freq_mhz(b, 31) < TARGET_MHZ) begin
             clamp_high_cases++;
-            if (c != 31)
+            if (code_distance(b, c) - code_distance(b, 31) > COUNT_MHZ)
                 fail("no clamp at code 31");
         end else if (model.freq_mhz(b, 0) > TARGET_MHZ) begin
             clamp_low_cases++;
-            if (c != 0)
+            if (code_distance(b, c) - code_distance(b, 0) > COUNT_MHZ)
                 fail("no clamp at code 0");
         end else begin
             error_pct = 100.0 * code_distance(b, c) / TARGET_MHZ;
@@ -199,7 +202,7 @@ module cal_ctrl_tb;
                 worst_error_pct = error_pct;
         end
 
-        if (!(windows == 8 || (windows == 7 && c == 31)))
+        if (!(windows == 10 || (windows == 9 && c == 31)))
             fail($sformatf("%0d windows", windows));
         if (tx_rises != 1)
             fail($sformatf("TX_EN rose %0d times", tx_rises));
@@ -233,10 +236,10 @@ module cal_ctrl_tb;
 
     // The start delay sets where the first counted edge falls, so it is
     // spread over 2 ns from case to case to avoid tuning the search to one phase.
-    task automatic run_case(input real f0, input real ratio);
+    task automatic run_case(input real f0, input real unit);
         RST_N = 1'b0;
         model.f0_mhz = f0;
-        model.band_ratio = ratio;
+        model.band_unit = unit;
         model.start_delay = 0.5 + 2.0 * ((cases * 0.618034) - $floor(cases * 0.618034));
         repeat (3) @(posedge REFCLK);
         release_reset(7.0);
@@ -280,8 +283,8 @@ module cal_ctrl_tb;
 
     initial begin
         // reset held from time zero
-        model.f0_mhz = 812.0;
-        model.band_ratio = 1.12;
+        model.f0_mhz = 1012.0;
+        model.band_unit = 0.030;
         #(REF_PERIOD);
         unknown_outputs += unknown_bits();
         check_reset_values();
@@ -293,8 +296,8 @@ module cal_ctrl_tb;
         $display("reset at time zero: %0d unknown output bits so far", unknown_outputs);
 
         // reset in each phase
-        model.f0_mhz = 705.0;
-        model.band_ratio = 1.11;
+        model.f0_mhz = 905.0;
+        model.band_unit = 0.028;
         restart();
         wait (windows == 3 && CAL_RUN === 1'b1);
         #(2 * REF_PERIOD + 13.0);
@@ -316,15 +319,15 @@ module cal_ctrl_tb;
         #(10 * REF_PERIOD + 3.0);
         reset_at("after done");
 
-        // sweep of the untrimmed band-0 frequency and the band ratio
+        // sweep of the untrimmed band-0 frequency and the band unit
         for (int r = 0; r < 5; r++)
             for (int i = 0; i < 100; i++)
-                run_case(600.0 + 400.0 * i / 99.0, 1.10 + 0.01 * r);
+                run_case(700.0 + 300.0 * i / 99.0, 0.025 + 0.0025 * r);
 
         // out of reach at both ends
         foreach (f0_list[i])
             for (int r = 0; r < 5; r++)
-                run_case(f0_list[i], 1.10 + 0.01 * r);
+                run_case(f0_list[i], 0.025 + 0.0025 * r);
 
         if (clamp_low_cases == 0) fail("no case reached the clamp at code 0");
         if (clamp_high_cases == 0) fail("no case reached the clamp at code 31");

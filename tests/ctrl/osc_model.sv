@@ -3,14 +3,14 @@
 module osc_model (
     input  logic       CAL_RUN,
     input  logic       DIV_RST,
-    input  logic [1:0] BAND,
+    input  logic [3:0] BAND,
     input  logic [4:0] CODE,
     output logic [3:0] Q
 );
 
-    real f0_mhz = 800.0;
-    real band_ratio = 1.12;
-    real fine_span = 1.20;
+    real f0_mhz = 900.0;
+    real band_unit = 0.030;
+    real fine_span = 1.06;
     real start_delay = 1.0;
     real limiter_delay = 3.0;
 
@@ -20,7 +20,7 @@ module osc_model (
     logic clk;
 
     function automatic real freq_mhz(input int band, input int code);
-        return f0_mhz * band_ratio ** (-band) * fine_span ** ((code - 16) / 31.0);
+        return f0_mhz / (1.0 + band * band_unit) * fine_span ** ((code - 16) / 31.0);
     endfunction
 
     // sequencer strobes, delayed equally on both edges

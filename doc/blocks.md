@@ -11,12 +11,12 @@ Analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V). The divider and the logi
 | bias | IBIAS VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD VSS |
 | level_up | A Y Y_N DVDD AVDD VSS |
 | sequencer | DIN POL CAL TX_EN VBN_DLY OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD DRV_EN LOAD CNT_EN AVDD VSS |
-| osc_core | OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD BAND1 BAND0 VTUNE VBN OUTP OUTN AVDD VSS |
+| osc_core | OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD BAND3 BAND2 BAND1 BAND0 VTUNE VBN OUTP OUTN AVDD VSS |
 | tune_dac | CODE4 CODE3 CODE2 CODE1 CODE0 CODE4_N CODE3_N CODE2_N CODE1_N CODE0_N VTUNE AVDD VSS |
 | driver | INP INN DRV_EN LOAD G2 G1 G0 VBN ANTP ANTN AVDD VSS |
 | limiter | INP INN EN CNT_EN VBN CLK AVDD DVDD VSS |
 | divider | CLK RST Q3 Q2 Q1 Q0 DVDD VSS |
-| cal_ctrl | REFCLK RST_N Q[3:0] BAND[1:0] CODE[4:0] CAL_RUN DIV_RST TX_EN CAL_DONE |
+| cal_ctrl | REFCLK RST_N Q[3:0] BAND[3:0] CODE[4:0] CAL_RUN DIV_RST TX_EN CAL_DONE |
 
 ## Bias lines
 
@@ -45,7 +45,7 @@ The bit is (DIN and TX_EN) or CAL or CNT_EN. CNT_EN is one of its inputs so that
 | Pin | Meaning |
 |---|---|
 | GAIN[2:0] | driver tail units: one always-on unit plus 1, 2 and 4 switched units, so the tail is 1 + GAIN |
-| BAND[1:0] | band capacitance added to the timing capacitor: BAND units; frequency falls as BAND rises |
+| BAND[3:0] | band capacitance added to the timing capacitor, BAND binary units of about 3 %; frequency falls as BAND rises |
 | CODE[4:0] | tune code; VTUNE and the frequency rise with CODE |
 | CAL_RUN | high for one calibration window of four REFCLK cycles |
 | DIV_RST | high: divider held at zero; released at the REFCLK edge that raises CAL_RUN |

@@ -6,7 +6,26 @@ The first sizing (pair 40 um, loads 10 um, 0.5 mA tails, 0.1 pF differential) os
 
 ## Headroom of the hv stack at the slow corner
 
-Load, pair, series switch and tail are four hv nMOS in series, and the load and pair carry body effect. At ss and 2.25 V the tail sources sit 50 to 100 mV from ground during the cycle, well inside triode, so the tail current falls and the fast bands stop oscillating at ss_hot. Wider loads relieve the headroom but lose the start margin. This is open, and the corner rows that depend on it are on the pending list.
+Load, pair, series switch and tail are four hv nMOS in series, and the load and pair carry body effect. At ss and 2.25 V the hv nMOS threshold is 0.75 to 0.8 V even at the shortest length (1 um adds about 0.15 V), and the load's body effect adds about 0.2 V, so the source nodes sit at AVDD less a load Vgs at twice the tail current less a pair threshold. With both sides on at ss_hot the drains sat at 0.92 V, the sources at 0.07 V and the tails at 0.26 of their current.
+
+Regeneration needs the pair's negative conductance above the loss at the timing node, and the source-degenerated pair gives at most about the admittance of the timing capacitance, while the frequency is I/(4 C dV) with dV near the load overdrive. A small timing capacitance therefore lets the cycle decay into a small sine, and a large one lowers the frequency and pulls the tails into triode. Four attempts at ss_hot (osc bench, schematic) failed to give a sustained cycle with the tails 50 mV out of triode:
+
+| attempt | change | result at ss_hot |
+|---|---|---|
+| 1 | tail current 0.2 to 0.5 mA with a smaller timing capacitor and varactor | decays, or the tails sit in triode |
+| 2 | wider loads (30 um) and pair (100 to 160 um) | balanced, both sides on, no oscillation |
+| 3 | loads in an isolated p-well with body on source (simulation only), tails 0.4 to 0.6 mA, loads 8 to 16 um, pair 100 to 160 um, timing capacitor 3 to 10 um | decays with the drains at 1.1 to 1.2 V, or the sources fall below 0.1 V |
+| 4 | 60 uA drain bleed sinks with the isolated loads | decays at 705 MHz, tail margin 0.04 V; the bleed also stops the oscillation at tt |
+
+The isolated p-well was tried in simulation only. No two-device test cell was drawn or extracted, so the design keeps the loads in the substrate. At ss_cold the final sizes give a decaying 427 MHz ring and a well minimum of -0.35 V. The ss rows stay on the pending list with these figures. A thin-oxide pair and tail under hv loads is the remaining lever; it needs the drains held below the thin-oxide limit at ff and 2.75 V and has not been tried.
+
+## Injection pre-drop to the running level
+
+Pulling both source nodes to ground before OSC_EN left the well, which follows their common mode through the varactors, 0.3 V below ground after the strobe. The chosen side is now pulled to VSS and the other side to a diode clamp (M30 and M31, about 0.7 V), so the common mode stops near the running level. The start is stronger (0.7 V differential 0.7 ns after OSC_EN at tt) and the well minimum at tt rose to -0.16 V.
+
+## Sixteen bands
+
+Four bands and a fine span of 1.06 covered 687 to 853 MHz at tt. The capacitor bank is now four binary groups (1, 2, 4 and 8 units of 3.8 um by 3.8 um MIM, each with its own switch), about 3 % of the base capacitance a unit, so sixteen bands cover a ratio of about 1.5. At tt the band-0 frequency lies near 750 MHz, so the bands reach upwards to the fast corners and nothing remains below for the slow ones.
 
 ## Varactor tuning lost at 750 MHz
 
