@@ -83,9 +83,11 @@ vdvdd dvdd 0 {dvdd}
 xlim outp outn lim_en cnt_en vbn_lim clk avdd dvdd 0 limiter
 cclk clk 0 10f
 
+.nodeset v(ibias)=0.9 v(vbn_osc)=0.9 v(vbn_drv)=0.9 v(vbn_dly)=0.9 v(vbn_lim)=0.9
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save v(outp) v(outn) v(xosc.tp) v(xosc.tn) v(xosc.w)
 
 op

@@ -1,7 +1,8 @@
 # sizes as drawn in the schematic: total width w and length l in um, nf fingers
 set size {
     pair          {w 80  l 0.45 nf 16}
-    load          {w 8   l 0.45 nf 2}
+    load          {w 6   l 14.5}
+    common        {w 12  l 11.5}
     switch        {w 40  l 0.45 nf 8}
     tail          {w 220 l 0.5  nf 22}
     timing        {w 3   l 3}
@@ -187,33 +188,33 @@ post 2 3 $trunk_source $rail(sn)
 set pair_top [expr {$pair_y + [row_half [finger_of pair]]}]
 set pair_bottom [expr {$pair_y - [row_half [finger_of pair]]}]
 
-# diode loads M3 and M4, sources outside, drain and gates on AVDD
-set load_finger [finger_of load]
-set load_y [expr {$pair_top + [row_half $load_finger] - 0.36}]
+# load resistors R2 and R3 over the trunks, OUTP and OUTN heads down, and the
+# common-mode resistor R4 above them, from VL up to AVDD
+set load_cell [magic::gencell_makecell sg13g2::rppd w [size_of load w] l [size_of load l] \
+    bar 0 doports 0]
+set load_length [size_of load l]
 set load_x [expr {$trunk_out - 1.5}]
-mos load_p sg13_hv_nmos $load_finger [size_of load l] [size_of load nf] [expr {-$load_x}] $load_y
-mos load_n sg13_hv_nmos $load_finger [size_of load l] [size_of load nf] $load_x $load_y
-set load_out [expr {$load_y + 0.4}]
-set load_supply [expr {$load_y - 0.4}]
-set load_gate [gate_y load_p 1]
-rail 2 $load_out [expr {-$trunk_out}] [strip_x load_p [tget load_p nf]]
-rail 2 $load_out [strip_x load_n 0] $trunk_out
-rail 2 $load_supply [strip_x load_p 0] [strip_x load_n [tget load_n nf]]
-rail 2 $load_gate [strip_x load_p 0] [strip_x load_n [tget load_n nf]]
-foreach name {load_p load_n} {
-    for {set i 0} {$i <= [tget $name nf]} {incr i} {
-        strip_via $name $i [expr {$i % 2 ? $load_supply : $load_out}]
-    }
-    gate_via $name 1 [gate_x $name 0]
-}
+set load_y [expr {$pair_top + 2.0 + $load_length / 2.0}]
+place $load_cell load_p [expr {-$load_x}] $load_y
+place $load_cell load_n $load_x $load_y
+set load_out [expr {$load_y - $load_length / 2.0 - 0.24}]
+set load_common [expr {$load_y + $load_length / 2.0 + 0.24}]
+hwire 2 $load_common [expr {-$load_x}] $load_x 0.38
 post 2 3 [expr {-$trunk_out}] $load_out
 post 2 3 $trunk_out $load_out
-post 2 3 0 $load_supply
-post 2 3 0 $load_gate
-tie_ring {load_p load_n} $load_y $load_finger
-set load_top [expr {$load_y + [row_half $load_finger]}]
 vwire 3 [expr {-$trunk_out}] $rail(gate_b) $load_out $trunk_width
 vwire 3 $trunk_out $rail(outn) $load_out $trunk_width
+
+set common_cell [magic::gencell_makecell sg13g2::rppd w [size_of common w] l [size_of common l] \
+    bar 0 doports 0]
+set common_length [size_of common l]
+set common_y [expr {$load_common + 4.0 + $common_length / 2.0}]
+place $common_cell common 0 $common_y
+set common_bottom [expr {$common_y - $common_length / 2.0 - 0.24}]
+set load_supply [expr {$common_y + $common_length / 2.0 + 0.24}]
+vwire 2 0 $load_common $common_bottom 0.38
+post 2 3 0 $load_supply
+set load_top [expr {$load_supply + 0.5}]
 
 # pull-ups M10 to M13 on HOLD and equaliser M14 on EQ, in one AVDD well
 set pullup_finger [finger_of pullup]

@@ -22,11 +22,12 @@ C {iopin.sym} -640 -140 0 1 {name=p15 lab=AVDD}
 C {iopin.sym} -640 -100 0 1 {name=p16 lab=VSS}
 C {lab_pin.sym} -300 -760 0 0 {name=l16 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -300 640 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 -600 0 1 {name=M3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 -600 0 0 {name=M4 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {diode loads, overdrive sets the drain swing} 220 -700 0 0 0.25 0.25 {}
-C {lab_pin.sym} 70 -600 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 730 -600 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=R2 model=rppd w=6u l=14.5u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=R3 model=rppd w=6u l=14.5u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_wire.sym} 250 -660 0 0 {name=l200 sig_type=std_logic lab=VL}
+C {sg13g2_pr/rppd.sym} 400 -720 0 0 {name=R4 model=rppd w=12u l=11.5u m=1 b=0 body=VSS spiceprefix=X}
+T {common-mode drop, about 260 ohm, keeps the driver pair out of triode} 420 -745 0 0 0.2 0.2 {}
+T {loads about 650 ohm, 2 I R sets the swing, f near 1/(8 R C)} 130 -645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -550 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 -550 0 1 {name=M11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -550 0 0 {name=l25 sig_type=std_logic lab=HOLD}
@@ -171,6 +172,9 @@ C {lab_pin.sym} 2430 -280 0 0 {name=l174 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2380 -480 0 1 {name=l175 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 2380 -320 0 1 {name=l176 sig_type=std_logic lab=Y3}
 T {band 3, 8 units} 2320 -150 0 0 0.2 0.2 {}
+N 100 -660 700 -660 {}
+N 400 -760 400 -750 {}
+N 400 -690 400 -660 {}
 N -300 -760 -40 -760 {}
 N -40 -760 100 -760 {}
 N 100 -760 700 -760 {}
@@ -183,16 +187,8 @@ N 100 640 700 640 {}
 N 700 640 840 640 {}
 N 840 640 980 640 {}
 N 980 640 1000 640 {}
-N 100 -760 100 -660 {}
 N 100 -660 100 -630 {}
-N 140 -600 140 -660 {}
-N 140 -660 100 -660 {}
-N 700 -760 700 -660 {}
 N 700 -660 700 -630 {}
-N 660 -600 660 -660 {}
-N 660 -660 700 -660 {}
-N 100 -600 70 -600 {}
-N 700 -600 730 -600 {}
 N -40 -580 -40 -760 {}
 N -40 -520 100 -520 {}
 N 840 -580 840 -760 {}

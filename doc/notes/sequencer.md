@@ -19,3 +19,33 @@ ngspice stopped with 'Transient op failed, timestep too small' at ss_cold. The b
 ## Injection too short and too weak
 
 In the whole circuit INJ_P lasted 0.4 ns and reached only 1.2 V. It was taken from the starved bit, so it started almost together with OSC_EN, and a minimum NOR gate drove the 50 fF of the injection devices. A fast copy of the bit gate, not starved, now starts HOLD, WELL_HOLD, DRV_EN and the injection, the NOR gates are wider, and OSC_EN, EQ, HOLD and DRV_EN have larger output inverters. INJ now lasts about 1 ns at tt.
+
+## OSC_EN width and set-up at the slow corners
+
+Once the OSC_EN driver had grown to 10/20 um for the 200 fF of oscillator tail switches, the sequencer testbench gave a width error of 0.18 ns at ss_cold and ss_hot and a set-up delay of 1.65 ns at ss_hot (schematic). A run at each node showed why. The 1/2 um inverter after the starved stage drove 38 um of gates and took 0.46 to 0.68 ns at ss_hot, while the two starved stages took only 0.07 to 0.15 ns each, so the delay was gate delay and moved by a factor of 1.8 between ff_cold and ss_hot. The set-up delay ran from 0.95 ns at ff_cold to 1.65 ns at ss_hot, wider than the 0.7 ns that the limits allow.
+
+The fix makes the starved ramps carry the delay, because a node discharged by a mirrored current is slower at ff (higher AVDD) and so offsets the gates. The two inverters between the bit gate and the second starved stage are removed, and that stage takes BIT_N directly, which keeps the polarity. The stage that drives OSC_EN, EQ and the HOLD delay is 4/12 um. Attempts, in order:
+
+| Attempt | Change | Result | Run |
+|---|---|---|---|
+| 1 | inverters removed, MD8/MD9 4 um, MD11/MD12 4/8 um, sources unchanged (80 and 72 um) | set-up 0.69 ns at ff_cold, below 0.8 ns; width error 0.21 ns at ss_hot | shortened copy of the testbench (first enabled bit only), ss_hot and ff_cold |
+| 2 | as 1, bit gate pMOS 6 um, MD12 12 um, sources 40 and 36 um | set-up 1.58 to 1.75 ns, width error -0.35 to -0.37 ns | same, ss_hot and ff_cold |
+| 3 | sources swept from 50 to 74 um (MD3) and 36 to 46 um (MD10), 3 fF wire load on BIT_N, then 78 and 46 um | set-up and width met at the four corners, but the CAL start took 0.84 ns at ff_cold and the window error rose to 0.22 ns at ff_cold | shortened copy, then the full testbench on the schematic at ss_hot and ff_cold |
+| 4 | MA8 back to 3.5 um, sources 66 and 48 um | width error 0.01 to 0.04 ns, but the window error was 0.20 ns at ff_cold, 0.14 ns at tt and ss_cold | full testbench, four corners |
+| 5 | MC10 4.4 um, MA3 0.6 um | every sequencer row met at the four corners (table below) | full testbench, four corners |
+
+A 6 um pMOS on CNT_EN (attempt 3) slowed its fall more than its rise. Even at 3.5 um the window end came late, since CNT_EN fell 3.24 ns after CAL but rose 3.03 ns after it at ff_cold, and BIT_N rises together with the CNT_EN fall. MC10 is now a little wider than MC3 to even the two window edges. MA3 is narrow so that a CAL start is no faster than a bit, because it had set the lowest set-up delay (0.83 ns at ff_cold).
+
+All figures below come from the schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| width error (ns) | 0.037 | 0.012 | 0.030 | 0.007 | at most 0.15 |
+| set-up delay, three starts (ns) | 1.079 to 1.112 | 1.266 to 1.273 | 1.314 to 1.345 | 0.922 to 1.004 | 0.8 to 1.5 |
+| injection width (ns) | 0.82 | 0.87 | 0.94 | 0.81 | at least 0.3 |
+| window error (ns) | 0.048 | 0.045 | 0.099 | 0.016 | at most 0.15 |
+| OSC_EN fall after CNT_EN fall (ns) | 0.97 | 1.14 | 1.16 | 0.90 | at least 0.3 |
+| strobes moved while blocked | 0 | 0 | 0 | 0 | 0 |
+| static current (nA) | 14.8 | 15.1 | 18.4 | 12.7 | at most 100 |
+
+The OSC_EN load in the testbench stays at 200 fF. A gate-charge run of the two 40 um tail switches at ss 70 C gave 144 fF with drain and source grounded and 122 fF with the drain at AVDD, so the rest covers the Miller charge and the wire. The bit gate's DIN, TX_EN and CAL pMOS are now 6 um, so each of these inputs carries 2.5 um more pMOS gate than before.
