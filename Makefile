@@ -62,3 +62,25 @@ build/layout/osc_core.gds: layout/osc_core.tcl layout/draw.tcl layout/implants.p
 
 layout-plot: build/layout/osc_core.gds
 	klayout -zz -r layout/plot.py -rd input=$< -rd output=doc/img/osc_core_layout.png -rd layers=$(LAYERS)
+
+# block benches at the crossings of the specification's ranges, outside CI, recorded in doc/crossings.md
+# a failed run becomes a row of the report and does not stop make
+# signoff sim empties its folder on every run, so the ngspice log of each corner is copied out
+# every bench has a folder of its own, so make -j2 is safe
+CROSS_BENCHES := level_up divider limiter sequencer driver dac osc
+CROSS_CORNERS := ss_cold_typ ff_hot_low ss_hot_bcs ff_cold_wcs
+
+.PHONY: crossings $(CROSS_BENCHES:%=crossings-%)
+
+crossings: $(CROSS_BENCHES:%=crossings-%)
+	tclsh crossings/report.tcl build/crossings doc/crossings.md
+
+$(CROSS_BENCHES:%=crossings-%): crossings-%: netlists
+	@mkdir -p build/crossings
+	@rm -f build/crossings/$*.*
+	@for corner in $(CROSS_CORNERS); do \
+	  echo "signoff sim crossings/crossings.toml $* --corner $$corner"; \
+	  signoff sim crossings/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$*.$$corner.rc; \
+	  cp build/signoff/crossings.sim.$*/spec/$*/$$corner/run.log build/crossings/$*.$$corner.run.log 2>/dev/null || true; \
+	done

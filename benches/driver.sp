@@ -3,7 +3,7 @@ hinpulse driver testbench
 .include $ROOT/spice/antenna.spice
 
 .param g2=1 g1=1 g0=1 load=0 en=1 dcen=0
-.param fosc=750e6 ton=2e-9 tbit=2.5e-9 amp=0.5 vcm=1.5
+.param fosc=750e6 ton=2e-9 tbit=2.5e-9 rsrc=650
 
 * supplies and bias
 vavdd avdd 0 {vdd}
@@ -11,14 +11,19 @@ vref aref 0 {vdd}
 iref aref ibias 5u
 xbias ibias vbn_osc vbn_drv vbn_dly vbn_lim aref 0 bias
 
-* oscillator drain nodes, 1 kohm and 100 fF each
+* oscillator drain nodes, 650 ohm (the oscillator's load) and 100 fF each
+* The levels are those of the osc bench at its fastest band with the 36 um pair and the earlier mirrors: the drains swing
+* 1.95 +- 0.22 V at tt, 1.76 +- 0.21 V at ss_cold, 1.67 +- 0.23 V at ss_hot and 2.20 +- 0.22 V at ff_cold.
+* The source amplitude is set 15 % higher, so that this swing reaches the pair gates.
+bcm cm 0 v = vdd > 2.6 ? 2.20 : vdd > 2.4 ? 1.95 : temper < 35 ? 1.76 : 1.67
+bamp amp 0 v = vdd > 2.6 ? 0.25 : vdd > 2.4 ? 0.255 : temper < 35 ? 0.237 : 0.259
 benv env 0 v = time < ton ? 0 : time < ton + tbit ? 1 - exp(-(time - ton) / 0.23n) : exp(-(time - ton - tbit) / 0.3n)
-bosp op0 0 v = vcm + amp * v(env) * sin(2 * pi * fosc * (time - ton))
-bosn on0 0 v = vcm - amp * v(env) * sin(2 * pi * fosc * (time - ton))
+bosp op0 0 v = v(cm) + v(amp) * v(env) * sin(2 * pi * fosc * (time - ton))
+bosn on0 0 v = v(cm) - v(amp) * v(env) * sin(2 * pi * fosc * (time - ton))
 vacp op op0 dc 0 ac 0.5
 vacn on on0 dc 0 ac 0.5 180
-rop op inp 1k
-ron on inn 1k
+rop op inp {rsrc}
+ron on inn {rsrc}
 cop inp 0 100f
 con inn 0 100f
 
@@ -56,6 +61,8 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam g1 = $&b1
   alterparam g0 = $&b0
   reset
+  * reset drops device outputs from the save list, so the pair currents are named again here
+  save v(xant.a) v(xant.b) v(avdd) i(vavdd) v(inp) v(inn) @n.xdrv.xm1_0.nsg13_hv_nmos[ids] @n.xdrv.xm1_1.nsg13_hv_nmos[ids] @n.xdrv.xm1_2.nsg13_hv_nmos[ids] @n.xdrv.xm1_3.nsg13_hv_nmos[ids] @n.xdrv.xm2_0.nsg13_hv_nmos[ids] @n.xdrv.xm2_1.nsg13_hv_nmos[ids] @n.xdrv.xm2_2.nsg13_hv_nmos[ids] @n.xdrv.xm2_3.nsg13_hv_nmos[ids] @n.xdrv.xm1_3.nsg13_hv_nmos[vds] @n.xdrv.xm1_3.nsg13_hv_nmos[vdss] @n.xdrv.xm2_3.nsg13_hv_nmos[vds] @n.xdrv.xm2_3.nsg13_hv_nmos[vdss]
   tran 5p 9n
   let ia = (v(xant.a) - v(xant.b)) / 10
   let pk = 1e3 * vecmax(abs(ia))
@@ -64,6 +71,21 @@ foreach code 0 1 2 3 4 5 6 7
     let e = -integ(v(avdd) * i(vavdd))
     let energy = 1e12 * e[length(e) - 1]
     set energy = "$&energy"
+
+    * share of the tail steered to one side, from 1 ns after the burst starts to its end (points 600 to 900 at 5 ps)
+    * gate_pp_v is the differential peak that reaches the pair gates, and pair_sat_v the least Vds - Vdsat of slice 3
+    let left = @n.xdrv.xm1_0.nsg13_hv_nmos[ids] + @n.xdrv.xm1_1.nsg13_hv_nmos[ids] + @n.xdrv.xm1_2.nsg13_hv_nmos[ids] + @n.xdrv.xm1_3.nsg13_hv_nmos[ids]
+    let right = @n.xdrv.xm2_0.nsg13_hv_nmos[ids] + @n.xdrv.xm2_1.nsg13_hv_nmos[ids] + @n.xdrv.xm2_2.nsg13_hv_nmos[ids] + @n.xdrv.xm2_3.nsg13_hv_nmos[ids]
+    let share = 100 * abs(left - right) / (left + right)
+    let gate = abs(v(inp) - v(inn))
+    let sat = min(@n.xdrv.xm1_3.nsg13_hv_nmos[vds] - @n.xdrv.xm1_3.nsg13_hv_nmos[vdss], @n.xdrv.xm2_3.nsg13_hv_nmos[vds] - @n.xdrv.xm2_3.nsg13_hv_nmos[vdss])
+    linearize share gate sat
+    let steermax = vecmax(share[600, 900])
+    let gatemax = vecmax(gate[600, 900])
+    set steer = "$&steermax"
+    set gatepp = "$&gatemax"
+    let satmin = vecmin(sat[600, 900])
+    set pairsat = "$&satmin"
   end
 end
 
@@ -152,6 +174,9 @@ echo idle_ua = $idle
 echo energy_pj = $energy
 echo pole_ghz = $pole7
 echo pole0_ghz = $pole0
+echo steer_pct = $steer
+echo gate_pp_v = $gatepp
+echo pair_sat_v = $pairsat
 .endc
 
 .end

@@ -1,7 +1,7 @@
 # sizes as drawn in the schematic: total width w and length l in um, nf fingers
 set size {
     pair          {w 80  l 0.45 nf 16}
-    load          {w 6   l 14.5}
+    load          {w 6   l 13}
     common        {w 12  l 11.5}
     switch        {w 40  l 0.45 nf 8}
     tail          {w 220 l 0.5  nf 22}

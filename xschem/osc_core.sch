@@ -22,12 +22,12 @@ C {iopin.sym} -640 -140 0 1 {name=p15 lab=AVDD}
 C {iopin.sym} -640 -100 0 1 {name=p16 lab=VSS}
 C {lab_pin.sym} -300 -760 0 0 {name=l16 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -300 640 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=R2 model=rppd w=6u l=14.5u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=R3 model=rppd w=6u l=14.5u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=R2 model=rppd w=6u l=13u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=R3 model=rppd w=6u l=13u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_wire.sym} 250 -660 0 0 {name=l200 sig_type=std_logic lab=VL}
 C {sg13g2_pr/rppd.sym} 400 -720 0 0 {name=R4 model=rppd w=12u l=11.5u m=1 b=0 body=VSS spiceprefix=X}
 T {common-mode drop, about 260 ohm, keeps the driver pair out of triode} 420 -745 0 0 0.2 0.2 {}
-T {loads about 650 ohm, 2 I R sets the swing, f near 1/(8 R C)} 130 -645 0 0 0.2 0.2 {}
+T {loads about 590 ohm, 2 I R sets the swing, f near 1/(8 R C)} 130 -645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -550 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 -550 0 1 {name=M11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -550 0 0 {name=l25 sig_type=std_logic lab=HOLD}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 100 -420 0 0 {name=l33 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 700 -420 0 1 {name=l34 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 -300 0 1 {name=M1 l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 -300 0 0 {name=M2 l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pair in weak inversion, gm about 3 gL} 240 -210 0 0 0.25 0.25 {}
+T {pair near weak inversion, gm R well above 1} 240 -210 0 0 0.25 0.25 {}
 C {lab_pin.sym} 70 -300 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 730 -300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 -190 0 0 {name=l45 sig_type=std_logic lab=SP}

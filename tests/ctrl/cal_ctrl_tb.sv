@@ -283,8 +283,8 @@ module cal_ctrl_tb;
 
     initial begin
         // reset held from time zero
-        model.f0_mhz = 1012.0;
-        model.band_unit = 0.030;
+        model.f0_mhz = 1.38 * TARGET_MHZ;
+        model.band_unit = DESIGN_UNIT;
         #(REF_PERIOD);
         unknown_outputs += unknown_bits();
         check_reset_values();
@@ -296,8 +296,8 @@ module cal_ctrl_tb;
         $display("reset at time zero: %0d unknown output bits so far", unknown_outputs);
 
         // reset in each phase
-        model.f0_mhz = 905.0;
-        model.band_unit = 0.028;
+        model.f0_mhz = 1.23 * TARGET_MHZ;
+        model.band_unit = 0.93 * DESIGN_UNIT;
         restart();
         wait (windows == 3 && CAL_RUN === 1'b1);
         #(2 * REF_PERIOD + 13.0);
@@ -322,12 +322,12 @@ module cal_ctrl_tb;
         // sweep of the untrimmed band-0 frequency and the band unit
         for (int r = 0; r < 5; r++)
             for (int i = 0; i < 100; i++)
-                run_case(700.0 + 300.0 * i / 99.0, 0.025 + 0.0025 * r);
+                run_case(TARGET_MHZ * (0.95 + 0.41 * i / 99.0), DESIGN_UNIT * (0.84 + 0.08 * r));
 
         // out of reach at both ends
         foreach (f0_list[i])
             for (int r = 0; r < 5; r++)
-                run_case(f0_list[i], 0.025 + 0.0025 * r);
+                run_case(f0_list[i], DESIGN_UNIT * (0.84 + 0.08 * r));
 
         if (clamp_low_cases == 0) fail("no case reached the clamp at code 0");
         if (clamp_high_cases == 0) fail("no case reached the clamp at code 31");

@@ -9,8 +9,8 @@ module osc_model (
 );
 
     real f0_mhz = 900.0;
-    real band_unit = 0.030;
-    real fine_span = 1.06;
+    real band_unit = 0.020;
+    real fine_span = 1.035;
     real start_delay = 1.0;
     real limiter_delay = 3.0;
 

@@ -1,18 +1,18 @@
 # hinpulse
 
-hinpulse is a sub-GHz impulse-radio UWB transmitter macro for an implantable chip in IHP SG13G2. A MOS relaxation oscillator is switched on for each 2.5 ns bit, so its start and release shape a current pulse centred at 750 MHz. The polarity of each pulse (BPSK) is set before it starts, by injecting charge into one side of the oscillator. A differential transconductor with a switched tail and current mirrors drives the implant antenna with current. At start-up the macro trims its own centre frequency: it counts oscillator cycles against a 16 MHz reference, picks one of four capacitor bands and searches a 5-bit varactor DAC by successive approximation.
+hinpulse is a sub-GHz impulse-radio UWB transmitter macro for an implantable chip in IHP SG13G2. A MOS relaxation oscillator is switched on for each 2.5 ns bit, so its start and release shape a current pulse centred at 750 MHz. The polarity of each pulse (BPSK) is set before it starts, by injecting charge into one side of the oscillator. A differential transconductor with a switched tail and current mirrors drives the implant antenna with current. At start-up the macro trims its own centre frequency: it counts oscillator cycles against a 16 MHz reference, picks one of sixteen capacitor bands by a binary search and then searches a 5-bit varactor DAC by successive approximation.
 
 The analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V), the divider and the controller run on DVDD (1.08 to 1.32 V), from 0 to 70 C. The bench supplies IBIAS (5 uA) and REFCLK.
 
 ```
- DIN POL GAIN[2:0]        REFCLK RST_N      CAL_DONE BAND[1:0] CODE[4:0]
+ DIN POL GAIN[2:0]        REFCLK RST_N      CAL_DONE BAND[3:0] CODE[4:0]
    |   |    |                |     |                 ^      ^
    |   |    |             +--v-----v-----------------+------+--+
    |   |    |             |   cal_ctrl (SystemVerilog, DVDD)    |
    |   |    |             +--+-------+-------+------------^-----+
    |   |    |   BAND, CODE | CAL_RUN  DIV_RST  TX_EN    | Q[3:0]
  +-v---v----v----------------v-------v-------v---+     +--+------+
- |          level_up x14 (DVDD -> AVDD)          |     | divider |  TSPC /16, DVDD
+ |          level_up x16 (DVDD -> AVDD)          |     | divider |  TSPC /16, DVDD
  +--+---------+--------+-----+--------+------+---+     +--^------+
     | DIN,POL | GAIN   | BAND| CODE   | CAL  | TX_EN       |
  +--v---------v--+     |  +--v-----+  |      |          +--+------+

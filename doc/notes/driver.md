@@ -19,3 +19,44 @@ After the tail switched off, the mirror gates floated and kept about 8 mA flowin
 ## Mirror pole below 2 GHz
 
 The hv pMOS fT at ss_hot is about 6 to 7 GHz at the overdrive that fits the headroom, and each pMOS diode node carries 1 + N + 2/3 gate areas plus junctions, so the pole sits at 1.34 GHz. A peaking resistor in the diode gate gave nothing and a gate-side LOAD switch lowered the pole to 0.6 GHz, so both were removed. At gain code 0 the mirrors run at an eighth of the current and the pole falls to 0.5 GHz. This is open.
+
+## Slices with the tail units
+
+The input pair and both mirrors are now cut into four slices (one, one, two and four tail units), each switched with its own tail units, so every diode node carries a load in proportion to its current. Before slicing, the driver bench at ss_hot gave 1.26 GHz at gain code 7 and 0.47 GHz at code 0. With the same sizes sliced (scratch netlist, not committed) it gave 1.26 GHz and 1.00 GHz. Code 0 stays about 10 % below code 7 because the output buses PA, PB, QA and QB and the LOAD switches are shared and keep the drains of every slice.
+
+## Pair too narrow for the drain swing
+
+The 36 um pair ran at an overdrive of 0.52 V at ss_hot, top gain, so it needed 0.88 V of drain swing (1.2 x sqrt(2) Vov) against 0.24 V in the fast band. At 60 um a unit (480 um a side at top gain) the overdrive is 0.137 V at ss_hot, which needs 0.23 V. The pair's drain junctions add about 13 % to each diode node, so the top-gain pole fell from 1.26 to 1.00 GHz at ss_hot. The wider gates also load the 1 kohm bench source, which now delivers 0.20 V peak to peak to the gates, and the pair steers 80 % of its tail at ss_hot (driver bench, ss_hot, xschem/driver.sch). The energy rose from 95 to 107 pJ at ss_hot and from 119 to 134 pJ at tt, mostly because the tail units now see more drain voltage and run nearer their nominal 335 uA.
+
+## Mirror pole, three attempts
+
+All at ss_hot on scratch netlists of the sliced driver, driver bench with the steered share added:
+
+| Attempt | Change | pole_ghz | peak_ma | energy_pj |
+|---|---|---|---|---|
+| reference | 50 um pair a unit, N 2.25, copy 0.75 | 1.06 | 3.28 | 107.6 |
+| 1 | pMOS mirrors at 1.33 times the current density | 1.19 | 2.80 | 107.0 |
+| 2 | copy 0.5 with a sink ratio of 4.5 | 0.95 | 3.29 | 102.1 |
+| 3 | N 1.67 with the tail 1.4 times wider and the pair widened to match | 1.34 | 2.49 | 131.2 |
+
+A copy of 1.0 with a sink ratio of 2.33 left the pole at 1.00 GHz and added 8 % energy. Attempt 1 loses the pMOS headroom and the peak. Attempt 3 needs a wider pair, which takes more swing from the source, so steering falls to 55 %. Neither reaches 2 GHz. The hv pMOS reaches about 6 GHz of fT at ss_hot, and each diode node carries 1 + N + copy gate loads plus the pair's drain, so the pole stays near fT/5. The committed design keeps N at 2.33 and the copy at 0.67, gives 1.00 GHz at code 7 and 0.89 GHz at code 0 at ss_hot, and driver_pole stays open.
+
+## Pair too wide for the resistor-loaded oscillator
+
+With rppd loads the oscillator drains are R-loaded, and the 480 um pair stopped the oscillation (osc bench, tt, swing 0.004 V). On scratch netlists at tt, fastest band, the oscillator ran with 24 um a side at top gain (0.52 V swing) and 36 um (0.44 V), but decayed with 48 um (0.30 V at 10 ns and falling) and 60 um (0.10 V). The pair is now 4.5 um a unit, 36 um a side at top gain.
+
+At 36 um and the old tail (335 uA a unit) the pair steered only 58 % of its tail at ss_hot from the 0.45 V swing, and the peak fell to 2.33 mA (driver bench, ss_hot). A lower tail current raises the share (61, 70, 82 and 91 % at 1, 0.8, 0.6 and 0.45 times the current, scratch pair at ss_hot), but a larger mirror ratio must then restore the output current, and the pole falls with 1 + N + copy. Scratch driver benches at ss_hot:
+
+| Tail a unit | N | Copy | steer_pct | pole_ghz | peak_ma | energy_pj |
+|---|---|---|---|---|---|---|
+| 1.0 | 2.33 | 0.67 | 58 | 1.26 | 2.33 | 104.8 |
+| 0.6 | 4 | 0.5 | 79 | 0.75 | 2.52 | 80.0 |
+| 0.8 | 4 | 0.33 | 69 | 0.71 | 2.61 | 100.1 |
+| 0.6 | 5 | 0.33 | 81 | 0.56 | 2.28 | 81.5 |
+| 0.8 | 3 | 0.67 | 68 | 1.00 | 2.66 | 96.8 |
+
+The last row is the committed design (tail units of 108 um, mirrors in 3 um fingers). None reaches 3 mA at ss_hot, because the pair's overdrive at a gate load the oscillator tolerates needs more swing than the oscillator gives.
+
+The gates now sit at the oscillator's drain level (AVDD - 0.5 to 0.6 V), and the pair's drains at AVDD less the pMOS diode's Vsg, so the conducting side leaves saturation near each peak. The least Vds - Vdsat of slice 3 over the burst is printed as pair_sat_v. Only a lower pMOS current density raises the drains, which lowers the pole.
+
+With the committed mirrors the osc bench still meets its rows at every corner, but its fastest band runs smaller than with the earlier mirrors and the same pair (0.29 to 0.30 V against 0.41 to 0.45 V). At tt it sags from 0.34 V (6 to 8 ns) to 0.28 V (28 to 30 ns), so whether it holds through a 250 ns window is open. The driver bench input still follows the 0.41 to 0.45 V swing, which overstates the steering in that band.

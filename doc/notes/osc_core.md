@@ -17,7 +17,19 @@ Regeneration needs the pair's negative conductance above the loss at the timing 
 | 3 | loads in an isolated p-well with body on source (simulation only), tails 0.4 to 0.6 mA, loads 8 to 16 um, pair 100 to 160 um, timing capacitor 3 to 10 um | decays with the drains at 1.1 to 1.2 V, or the sources fall below 0.1 V |
 | 4 | 60 uA drain bleed sinks with the isolated loads | decays at 705 MHz, tail margin 0.04 V; the bleed also stops the oscillation at tt |
 
-The isolated p-well was tried in simulation only. No two-device test cell was drawn or extracted, so the design keeps the loads in the substrate. At ss_cold the final sizes give a decaying 427 MHz ring and a well minimum of -0.35 V. The ss rows stay on the pending list with these figures. A thin-oxide pair and tail under hv loads is the remaining lever; it needs the drains held below the thin-oxide limit at ff and 2.75 V and has not been tried.
+The isolated p-well was tried in simulation only. No two-device test cell was drawn or extracted, and the design does not use one.
+
+## Resistor loads
+
+The fix was to give up the diode loads. The loads are now rppd resistors R2 and R3 (6 um by 14.5 um, about 650 ohm), fed from AVDD through a shared common-mode resistor R4 (12 um by 11.5 um, about 260 ohm). The drain level no longer depends on a threshold with body effect, so the source nodes sit near AVDD less R4's drop, less a pair Vgs. The frequency of a resistor-loaded source-coupled multivibrator is close to 1/(8 R C), so it follows the rppd and MIM corners rather than the hv threshold, and the sixteen bands cover that spread. The swing is 2 I R, about 0.45 to 0.65 V peak to peak single-ended, which the driver pair switches fully.
+
+R4 carries the constant sum of both tails, so it moves the common mode and not the cycle. It keeps the driver pair's gates low enough for that pair to stay in saturation. Without R4 the drains sat within 0.3 V of AVDD.
+
+With the loads alone (osc bench on the drawn and extracted core, before R4 and with the driver as first sliced), every corner started and ran, with tail margins of 0.65 V (tt), 0.44 V (ss_hot), 0.54 V (ss_cold) and 0.82 V (ff_cold) and well minima of 0.18 V or more.
+
+## Driver input load on the drain
+
+The first sliced driver had a 480 um input pair a side (about 0.45 pF on each drain). With the R-loaded drain that pole stopped the cycle, and the oscillator settled balanced at every corner (osc bench, swing 4 mV at tt). With the earlier 36 um pair the same core ran at tt with drains between 1.61 and 2.24 V. The driver pair is sized against the drain load for that reason.
 
 ## Injection pre-drop to the running level
 
