@@ -16,7 +16,7 @@ ibias bsup ibias 5u
 xbias ibias vbn_osc vbn_drv vbn_dly vbn_lim avdd 0 bias
 
 * tail replica for Vdsat, same size and bias as M5 and M6 at a fixed drain
-xrep rep vbn_osc 0 0 sg13_hv_nmos w=220u l=0.5u ng=22
+xrep rep vbn_osc 0 0 sg13_hv_nmos w=300u l=0.5u ng=30
 vrep rep 0 0.3
 
 * band and tune code at AVDD level, 1 kohm each
@@ -83,11 +83,12 @@ vdvdd dvdd 0 {dvdd}
 xlim outp outn lim_en cnt_en vbn_lim clk avdd dvdd 0 limiter
 cclk clk 0 10f
 
-.nodeset v(ibias)=0.9 v(vbn_osc)=0.9 v(vbn_drv)=0.9 v(vbn_dly)=0.9 v(vbn_lim)=0.9
+* starting values, without which the operating point of some cases does not converge
+.nodeset v(ibias)=0.8 v(vbn_osc)=0.8 v(vbn_drv)=0.8 v(vbn_dly)=0.8 v(vbn_lim)=0.8 v(vtune)=1.95 v(xosc.w)=1.95 v(outp)={vdd} v(outn)={vdd}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
+option method=gear reltol=1e-4 rshunt=1e9
 save v(outp) v(outn) v(xosc.tp) v(xosc.tn) v(xosc.w)
 
 op

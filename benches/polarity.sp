@@ -7,16 +7,17 @@ vdvdd DVDD 0 {dvdd}
 ibias AVDD IBIAS 5u
 cibias IBIAS 0 1p
 
-* band 2, code 7 (found by the search at tt), top gain, transmit enabled, counting path held
-vb1 b1_s 0 {dvdd}
-rb1 b1_s BAND1 1k
+* band 4, code 9 (found by the search at tt), top gain, transmit enabled, counting path held
+vb3 BAND3 0 0
+vb2 b2_s 0 {dvdd}
+rb2 b2_s BAND2 1k
+vb1 BAND1 0 0
 vb0 BAND0 0 0
 vc4 CODE4 0 0
-vc3 CODE3 0 0
-vc2 c2_s 0 {dvdd}
-rc2 c2_s CODE2 1k
-vc1 c1_s 0 {dvdd}
-rc1 c1_s CODE1 1k
+vc3 c3_s 0 {dvdd}
+rc3 c3_s CODE3 1k
+vc2 CODE2 0 0
+vc1 CODE1 0 0
 vc0 c0_s 0 {dvdd}
 rc0 c0_s CODE0 1k
 vg2 GAIN2 0 {dvdd}
@@ -33,7 +34,7 @@ rdin din_s DIN 1k
 vpol pol_s 0 pwl(0 0 1n 0 1.1n {dvdd} 20n {dvdd} 20.1n 0)
 rpol pol_s POL 1k
 
-xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0
+xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0
 + CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx
 xant ANTP ANTN antenna ca=4.5p la=6n
 

@@ -7,13 +7,15 @@ vdvdd DVDD 0 {dvdd}
 ibias AVDD IBIAS 5u
 cibias IBIAS 0 1p
 
-* band 2, code 7, as found by the search at tt
-vb1 BAND1 0 {dvdd}
+* band 4, code 9, as found by the search at tt
+vb3 BAND3 0 0
+vb2 BAND2 0 {dvdd}
+vb1 BAND1 0 0
 vb0 BAND0 0 0
 vc4 CODE4 0 0
-vc3 CODE3 0 0
-vc2 CODE2 0 {dvdd}
-vc1 CODE1 0 {dvdd}
+vc3 CODE3 0 {dvdd}
+vc2 CODE2 0 0
+vc1 CODE1 0 0
 vc0 CODE0 0 {dvdd}
 vg2 GAIN2 0 {dvdd}
 vg1 GAIN1 0 {dvdd}
@@ -28,7 +30,7 @@ rdin din_s DIN 1k
 vpol pol_s 0 pulse(0 {dvdd} 0 80p 80p 1u 2u)
 rpol pol_s POL 1k
 
-xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0
+xdut AVDD DVDD 0 IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0
 + CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx
 xant ANTP ANTN antenna ca=4.5p la=6n
 

@@ -11,19 +11,20 @@ set trials [dict get $result trials]
 txbench::figure band $band
 txbench::figure code $code
 
-# codes that bracket the oscillator frequency aimed at, the one that puts the
-# antenna-current centre at 750 MHz
+# step between the codes that bracket the oscillator frequency aimed at, the
+# one that puts the antenna-current centre at 750 MHz. A window counts in steps
+# of about 0.5 %, coarser than a code, so the search may stop a code or two
+# from the bracket; the step is then taken between the found code and the next.
 set target [txbench::target_mhz]
 txbench::figure target_mhz $target
 set high [expr {$low + 1}]
 if {[dict exists $trials $low] && [dict exists $trials $high]} {
     set f_low [dict get $trials $low]
     set f_high [dict get $trials $high]
-    if {$f_low <= $target && $f_high > $target} {
-        txbench::figure step_pct [expr {100.0 * ($f_high / $f_low - 1.0)}]
-    } else {
-        puts "no pair of codes brackets $target MHz: f($low) is $f_low MHz, f($high) is $f_high MHz"
+    if {!($f_low <= $target && $f_high > $target)} {
+        puts "codes $low and $high do not bracket $target MHz: f($low) is $f_low MHz, f($high) is $f_high MHz"
     }
+    txbench::figure step_pct [expr {100.0 * ($f_high / $f_low - 1.0)}]
 } else {
     puts "no pair of codes brackets $target MHz: the search ended at code $low"
 }

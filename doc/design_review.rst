@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, and D1 to D5 were found by simulation while the first transistor cut was built. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, and its figures are those of the schematic.
+The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, and E1 to E5 come from a reading of the revised plan after that cut. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, and its figures are those of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R1
      - ss 70 C and ff 0 C put the untrimmed oscillator at about 590 and 910 MHz, a spread of 1.5 that 31 steps of 1.2 % cannot span.
      - serious
-     - Corners tt, ss_cold, ss_hot and ff_cold; four capacitor bands chosen by two windows before the 5-bit search; clamps at 0 and 31. At tt the bands cover 687 to 853 MHz (f(0) and f(31) of bands 3 to 0: 687/733, 721/774, 761/821, 805/853 MHz); at ff_cold 782 to 988 MHz, so the search clamps at band 3, code 0 there. Open (D1, D2).
+     - Corners tt, ss_cold, ss_hot and ff_cold; sixteen capacitor bands chosen by four windows before the 5-bit search; clamps at 0 and 31 (E2).
      - bench bands (f(0) and f(31) of each band, rows fine_span and band_overlap); trim (tune_step, centre_freq)
    * - R2
      - Mirrors of ratio 11 put their poles near 0.45 GHz, so the antenna centre falls below the counted frequency.
      - serious
-     - Mirror ratio 2.27, every mirror at high overdrive. The pole reaches only 1.26 GHz at ss_hot (D4). At tt the antenna centre lies 2.9 % above the oscillator in a window (757.7 against 735.9 MHz at band 2, code 7).
+     - Mirror ratio 3, every mirror at high overdrive, sliced with the tail units. The pole reaches only 1.0 GHz at ss_hot (D4).
      - trim prints osc_mhz beside fc_mhz; bench driver (pole_ghz, row driver_pole)
    * - R3
      - The driver pair was off and the limiter on in calibration, the reverse in a pulse, so the pulse ran 2 to 12 % below the count.
      - serious
-     - LOAD keeps the pair and its tail on with the outputs off; the limiter input is biased whenever the oscillator runs. The loads now match, but a pulse still runs 4.9 % below the window at tt (gain 7, 3.9 % at gain 0), because the first cycles after the start are slow and a 2.5 ns pulse holds little else. The controller's target count is trimmed by that offset at tt (TARGET2 = 367), which puts the pulse centre within 1.4 % at tt.
-     - make review (review_window, row window_against_pulse, open); bench limiter (row limiter_load); bench driver (row driver_load)
+     - LOAD keeps the pair and its tail on with the outputs off; the limiter input is biased whenever the oscillator runs. In a pulse at tt the oscillator's own cycles run a few percent slower than in a window, but the antenna current of a 2.5 ns pulse is centred above the window frequency, by an amount that grows where the driver is slow (E4). The controller's target count is trimmed by the offset at tt (TARGET2 in cal_ctrl). Open.
+     - make review (review_window, row window_against_pulse, open); trim (osc_mhz beside fc_mhz); bench limiter (row limiter_load); bench driver (row driver_load)
    * - R4
      - A 20 mV kick on VBN_OSC makes a 2.5 ns pulse run at a lower tail current than a 250 ns window.
      - serious
@@ -65,8 +65,8 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - C2
      - At gain code 0 the mirror poles fall to about 0.7 GHz, where no row measures the pulse shape.
      - serious
-     - None yet. The driver bench measures 0.5 GHz at code 0; the gain bench prints the centre, bandwidth and release at code 0.
-     - gain (fc0_mhz, bw0_mhz, tail0_pct); bench driver (pole0_ghz); listed in signoff/pending
+     - The pair, mirrors and tail are sliced together (E5), so the code-0 pole follows the top-gain pole.
+     - gain (fc0_mhz, bw0_mhz, tail0_pct); bench driver (pole0_ghz, row driver_pole_low)
    * - C3
      - A reset pulse before a 1 us settling wait leaves the TSPC state on dynamic nodes for 1 us.
      - serious
@@ -75,12 +75,12 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - D1
      - Load, pair, switch and tail are four hv nMOS in series; at ss and 2.25 V the tails sit in triode and the fast bands stop oscillating at ss_hot.
      - serious
-     - None yet; the architecture needs more headroom for the core.
-     - bench bands at ss_hot; listed in signoff/pending
+     - The diode loads are replaced by rppd resistors with a shared common-mode resistor, so the drain level no longer carries a threshold with body effect. Four earlier attempts with MOS loads are in the oscillator notes.
+     - bench osc at every corner on the extracted core (rows osc_start, osc_tail_margin)
    * - D2
      - The kit's pMOS varactor loses its accumulation-side capacitance at 750 MHz with narrow fingers, and the well bias allows only that side, so the fine span is 1.06 to 1.08 at tt.
      - serious
-     - 20 um fingers and band steps that fit inside the span. The span of 1.20 is not met.
+     - 20 um fingers, and sixteen bands carry the coverage (E2). The span of 1.20 is not met.
      - bench bands (row fine_span, pending)
    * - D3
      - CNT_EN falls 3 ns after CAL, but OSC_EN 1 ns after the bit, so the count would include the release.
@@ -90,10 +90,35 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - D4
      - The hv pMOS mirrors cannot reach 2 GHz at ss_hot at the overdrive that fits.
      - serious
-     - None yet.
+     - None yet. Slicing (C2, E5) moved the pole at gain code 0 up to that of code 7, but not the top-gain pole.
      - bench driver (row driver_pole, pending)
    * - D5
      - The 2 V drop of the source nodes at start stretched the first half-cycle, so the antenna spectrum was centred at 541 MHz with the oscillator near 800 MHz.
      - serious
      - The injection pulls both source nodes down before OSC_EN, harder on the chosen side.
      - trim (fc_mhz beside osc_mhz)
+   * - E1
+     - The floating well follows the source level in a pulse, less AVDD - VTUNE, and the first cut's pre-drop put it near -0.44 V at ss_cold.
+     - serious
+     - The resistor loads hold the source nodes well above ground, the chosen side is pre-dropped to VSS and the other only to a diode clamp, and the VTUNE window stays 0.5 V wide.
+     - bench osc at every corner (row well_min)
+   * - E2
+     - With a fine span of 1.055, four bands cannot cover the spread of the untrimmed frequency over the corners.
+     - serious
+     - Sixteen bands (BAND[3:0]) in binary groups of MIM units of about 2.7 % each, four band windows against splits midway between bands, ten windows in all.
+     - bench bands at every corner (f(0) and f(31) of every band, rows band_overlap, band_reach_high, band_reach_low); bench ctrl (sweep of the untrimmed frequency and the band unit)
+   * - E3
+     - Wider loads leave the drain swing near 0.2 V, while the driver pair needs about 0.46 V to switch fully, so the pair steers part of its tail and the peak falls.
+     - serious
+     - Resistor loads and 0.75 mA tails give 0.56 V or more of swing. The driver pair cannot be made wider than 36 um a side, because the R-loaded drain then stops oscillating, so it runs at about 0.45 V of overdrive and steers about two thirds of its tail at the slow corners. Open.
+     - bench osc (row osc_swing, pending); bench driver (row driver_steer, pending)
+   * - E4
+     - The offset between a calibration window and a pulse may depend on the gain code.
+     - serious
+     - Not decided. The offset between the window and the pulse now depends more on the corner than on the gain code, because the antenna's own resonance pulls the short pulse's spectrum when the driver is slow; cal_ctrl keeps one target count.
+     - gain (fc_mhz at gain code 7 beside fc0_mhz at code 0, same band and code, every corner); trim (osc_mhz beside fc_mhz)
+   * - E5
+     - Slicing only the mirrors leaves the pair's drain capacitance on the diode node, so the code-0 pole stays near 0.76 of the top-gain pole.
+     - minor
+     - The pair, the mirrors and the tail are sliced together in repeated instances (slices of 1, 1, 2 and 4 units).
+     - bench driver at ss_hot (rows driver_pole and driver_pole_low, pending)

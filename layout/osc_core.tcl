@@ -1,10 +1,10 @@
 # sizes as drawn in the schematic: total width w and length l in um, nf fingers
 set size {
     pair          {w 80  l 0.45 nf 16}
-    load          {w 6   l 13}
+    load          {w 6   l 14}
     common        {w 12  l 11.5}
     switch        {w 40  l 0.45 nf 8}
-    tail          {w 220 l 0.5  nf 22}
+    tail          {w 300 l 0.5  nf 30}
     timing        {w 3   l 3}
     varactor      {w 240 l 0.5  nf 12}
     tune          {w 0.5 l 36}
@@ -14,7 +14,7 @@ set size {
     inject_wide   {w 10  l 0.45 nf 1}
     inject_narrow {w 8   l 0.45 nf 1}
     clamp         {w 20  l 0.45 nf 2}
-    band_cap      {w 3.8 l 3.8}
+    band_cap      {w 4.4 l 4.4}
     band_switch   {w 8   l 0.45 nf 2}
     band_pullup   {w 1   l 0.45 nf 1}
 }

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 module cal_ctrl #(
-    parameter int TARGET2 = 403,
-    parameter int BAND_UNIT_PERMILLE = 20
+    parameter int TARGET2 = 358,
+    parameter int BAND_UNIT_PERMILLE = 27
 ) (
     input  logic       REFCLK,
     input  logic       RST_N,

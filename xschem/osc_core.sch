@@ -22,12 +22,12 @@ C {iopin.sym} -640 -140 0 1 {name=p15 lab=AVDD}
 C {iopin.sym} -640 -100 0 1 {name=p16 lab=VSS}
 C {lab_pin.sym} -300 -760 0 0 {name=l16 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -300 640 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=R2 model=rppd w=6u l=13u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=R3 model=rppd w=6u l=13u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=R2 model=rppd w=6u l=14u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=R3 model=rppd w=6u l=14u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_wire.sym} 250 -660 0 0 {name=l200 sig_type=std_logic lab=VL}
 C {sg13g2_pr/rppd.sym} 400 -720 0 0 {name=R4 model=rppd w=12u l=11.5u m=1 b=0 body=VSS spiceprefix=X}
 T {common-mode drop, about 260 ohm, keeps the driver pair out of triode} 420 -745 0 0 0.2 0.2 {}
-T {loads about 590 ohm, 2 I R sets the swing, f near 1/(8 R C)} 130 -645 0 0 0.2 0.2 {}
+T {loads about 630 ohm, 2 I R sets the swing, f near 1/(8 R C)} 130 -645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -550 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 -550 0 1 {name=M11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -550 0 0 {name=l25 sig_type=std_logic lab=HOLD}
@@ -84,10 +84,10 @@ C {lab_pin.sym} 950 280 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {clamps stop the pre-drop of the other side near the running level} -420 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 250 0 1 {name=M7 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 250 0 0 {name=M8 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 350 0 1 {name=M5 l=0.5u w=220u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 350 0 0 {name=M6 l=0.5u w=220u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 350 0 1 {name=M5 l=0.5u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 350 0 0 {name=M6 l=0.5u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {series switches, under 20 mV} 220 200 0 0 0.2 0.2 {}
-T {tails 0.55 mA, 110 times the bias diode} 220 400 0 0 0.2 0.2 {}
+T {tails 0.75 mA, 150 times the bias diode} 220 400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 250 0 0 {name=l92 sig_type=std_logic lab=OSC_EN}
 C {lab_pin.sym} 400 350 0 0 {name=l93 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 100 300 0 0 {name=l94 sig_type=std_logic lab=TP}
@@ -107,9 +107,9 @@ C {lab_pin.sym} 1330 -460 0 1 {name=l107 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1300 -380 0 0 {name=l108 sig_type=std_logic lab=W}
 C {lab_pin.sym} 1560 -700 0 0 {name=l111 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1560 -60 0 0 {name=l112 sig_type=std_logic lab=SN}
-T {band units about 3 % of the base capacitance each} 1600 -760 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CA0 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CB0 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+T {band units about 2.7 % of the base capacitance each} 1600 -760 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CA0 model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CB0 model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -400 0 0 {name=MS0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 -400 0 0 {name=l117 sig_type=std_logic lab=BAND0}
 C {lab_pin.sym} 1630 -400 0 1 {name=l118 sig_type=std_logic lab=VSS}
@@ -124,8 +124,8 @@ C {lab_pin.sym} 1650 -280 0 0 {name=l126 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1600 -480 0 1 {name=l127 sig_type=std_logic lab=X0}
 C {lab_pin.sym} 1600 -320 0 1 {name=l128 sig_type=std_logic lab=Y0}
 T {band 0, 1 unit} 1540 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1860 -600 0 0 {name=CA1[1:0] model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1860 -200 0 0 {name=CB1[1:0] model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1860 -600 0 0 {name=CA1[1:0] model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1860 -200 0 0 {name=CB1[1:0] model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -400 0 0 {name=MS1[1:0] l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -400 0 0 {name=l133 sig_type=std_logic lab=BAND1}
 C {lab_pin.sym} 1890 -400 0 1 {name=l134 sig_type=std_logic lab=VSS}
@@ -140,8 +140,8 @@ C {lab_pin.sym} 1910 -280 0 0 {name=l142 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1860 -480 0 1 {name=l143 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1860 -320 0 1 {name=l144 sig_type=std_logic lab=Y1}
 T {band 1, 2 units} 1800 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2120 -600 0 0 {name=CA2[3:0] model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2120 -200 0 0 {name=CB2[3:0] model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2120 -600 0 0 {name=CA2[3:0] model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2120 -200 0 0 {name=CB2[3:0] model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -400 0 0 {name=MS2[3:0] l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 -400 0 0 {name=l149 sig_type=std_logic lab=BAND2}
 C {lab_pin.sym} 2150 -400 0 1 {name=l150 sig_type=std_logic lab=VSS}
@@ -156,8 +156,8 @@ C {lab_pin.sym} 2170 -280 0 0 {name=l158 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2120 -480 0 1 {name=l159 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2120 -320 0 1 {name=l160 sig_type=std_logic lab=Y2}
 T {band 2, 4 units} 2060 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2380 -600 0 0 {name=CA3[7:0] model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2380 -200 0 0 {name=CB3[7:0] model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 -600 0 0 {name=CA3[7:0] model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 -200 0 0 {name=CB3[7:0] model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -400 0 0 {name=MS3[7:0] l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2340 -400 0 0 {name=l165 sig_type=std_logic lab=BAND3}
 C {lab_pin.sym} 2410 -400 0 1 {name=l166 sig_type=std_logic lab=VSS}

@@ -55,12 +55,14 @@ The plot is drawn by `make run` (doc/plot_pulse.tcl) from the whole-circuit run 
 
 ## Using it
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Icarus Verilog, Tcl with tcllib, gnuplot for the plots, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KLayout, Icarus Verilog, Tcl with tcllib, gnuplot for the plots, and `signoff`, the project's sign-off tool. `make deps` (.ci/deps) installs Tcl, tcllib and gnuplot with apt where they are missing, and both `make run` and CI call it. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make run` | netlists every schematic, builds the controller, runs the whole circuit at tt from reset through its own calibration and four bits, prints the band, code and pulse figures, and draws doc/img/pulse_tt.png |
 | `make test` | tests of the Tcl measurements (the last line reads 'N passed, N failed') |
+| `make layout` | draws osc_core in Magic from layout/osc_core.tcl into build/layout/osc_core.gds; `make layout-plot` redraws doc/img/osc_core_layout.png |
+| `make crossings` | each block bench once at the four crossings of the specification's ranges (outside CI), written to doc/crossings.md |
 | `signoff run signoff/hinpulse.toml` | every bench at every corner, against the specification's rows |
 | `.ci/run` | what CI runs: build from source, `make test`, then the sign-off of every configuration in signoff/ |
 
@@ -69,6 +71,8 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Icarus Ve
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic for each leaf block |
+| layout/ | the Magic Tcl script that draws osc_core, and the KLayout steps that add resistor implants and plot it |
+| crossings/ | the configuration and report script of `make crossings` |
 | spice/ | hinpulse_tx.spice (every analog block), hinpulse.spice (with the controller), the antenna model |
 | rtl/ | cal_ctrl.sv, the calibration controller |
 | benches/ | ngspice decks and Tcl command benches, one for each row group |
