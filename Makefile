@@ -31,7 +31,7 @@ test:
 run: deps all
 	signoff sim signoff/hinpulse.toml system --corner tt
 	tclsh doc/plot_pulse.tcl build/signoff/hinpulse.sim.system/spec/system/tt/antenna.txt \
-	  12.499u 12.53u doc/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
+	  14.499u 14.53u doc/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
 
 # review runs too long for CI, at tt
 review: all

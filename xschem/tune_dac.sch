@@ -17,39 +17,39 @@ C {ipin.sym} 120 530 0 0 {name=p10 lab=CODE0_N}
 C {opin.sym} 4900 1480 0 0 {name=p11 lab=VTUNE}
 C {iopin.sym} 120 240 0 1 {name=p12 lab=AVDD}
 C {iopin.sym} 120 1600 0 1 {name=p13 lab=VSS}
-C {sg13g2_pr/rppd.sym} 4960 300 0 0 {name=R0 model=rppd w=0.5u l=375u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 4770 240 3 0 {name=R1 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 4630 240 3 0 {name=R2 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 4490 240 3 0 {name=R3 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 4350 240 3 0 {name=R4 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 4210 240 3 0 {name=R5 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 4070 240 3 0 {name=R6 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3930 240 3 0 {name=R7 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3790 240 3 0 {name=R8 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3650 240 3 0 {name=R9 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3510 240 3 0 {name=R10 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3370 240 3 0 {name=R11 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3230 240 3 0 {name=R12 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3090 240 3 0 {name=R13 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2950 240 3 0 {name=R14 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2810 240 3 0 {name=R15 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2670 240 3 0 {name=R16 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2530 240 3 0 {name=R17 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2390 240 3 0 {name=R18 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2250 240 3 0 {name=R19 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2110 240 3 0 {name=R20 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1970 240 3 0 {name=R21 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1830 240 3 0 {name=R22 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1690 240 3 0 {name=R23 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1550 240 3 0 {name=R24 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1410 240 3 0 {name=R25 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1270 240 3 0 {name=R26 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1130 240 3 0 {name=R27 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 990 240 3 0 {name=R28 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 850 240 3 0 {name=R29 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 710 240 3 0 {name=R30 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 570 240 3 0 {name=R31 model=rppd w=0.5u l=2.83u m=1 b=0 body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 440 240 3 0 {name=R32 model=rppd w=0.5u l=9.35u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4960 300 0 0 {name=R0 model=rppd w=0.5u l=405u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4770 240 3 0 {name=R1 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4630 240 3 0 {name=R2 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4490 240 3 0 {name=R3 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4350 240 3 0 {name=R4 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4210 240 3 0 {name=R5 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4070 240 3 0 {name=R6 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3930 240 3 0 {name=R7 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3790 240 3 0 {name=R8 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3650 240 3 0 {name=R9 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3510 240 3 0 {name=R10 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3370 240 3 0 {name=R11 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3230 240 3 0 {name=R12 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3090 240 3 0 {name=R13 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2950 240 3 0 {name=R14 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2810 240 3 0 {name=R15 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2670 240 3 0 {name=R16 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2530 240 3 0 {name=R17 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2390 240 3 0 {name=R18 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2250 240 3 0 {name=R19 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2110 240 3 0 {name=R20 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1970 240 3 0 {name=R21 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1830 240 3 0 {name=R22 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1690 240 3 0 {name=R23 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1550 240 3 0 {name=R24 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1410 240 3 0 {name=R25 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1270 240 3 0 {name=R26 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1130 240 3 0 {name=R27 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 990 240 3 0 {name=R28 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 850 240 3 0 {name=R29 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 710 240 3 0 {name=R30 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 570 240 3 0 {name=R31 model=rppd w=0.5u l=3.06u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 440 240 3 0 {name=R32 model=rppd w=0.5u l=10.1u m=1 b=0 body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4820 460 0 0 {name=MS0_0_0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4680 460 0 0 {name=MS0_0_1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4540 460 0 0 {name=MS0_1_0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -634,11 +634,11 @@ N 2670 1480 4900 1480 {}
 N 4820 1480 4820 1500 {}
 N 4820 1560 4820 1600 {}
 N 120 1600 4960 1600 {}
-T {5 kohm, top of the} 260 260 0 0 0.2 0.2 {}
+T {5.4 kohm, top of the} 260 260 0 0 0.2 0.2 {}
 T {window at 0.98 AVDD} 260 275 0 0 0.2 0.2 {}
-T {1.6 kohm,} 4715 260 0 0 0.2 0.2 {}
+T {1.7 kohm,} 4715 260 0 0 0.2 0.2 {}
 T {one code step} 4715 275 0 0 0.2 0.2 {}
-T {195 kohm, bottom of the} 4980 350 0 0 0.2 0.2 {}
+T {210 kohm, bottom of the} 4980 350 0 0 0.2 0.2 {}
 T {window at 0.78 AVDD} 4980 365 0 0 0.2 0.2 {}
 T {tree switch, leakage well} 4830 580 0 0 0.2 0.2 {}
 T {under a code step} 4830 595 0 0 0.2 0.2 {}

@@ -28,30 +28,37 @@ The analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V), the divider and the 
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from one `signoff run signoff/hinpulse.toml` of this tree on 8 cores; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. Rows that are not met at every corner stand in signoff/pending with their reasons.
+Figures from `signoff sim` runs of this tree, one bench at one corner each, with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. The centre, bandwidth and peak come from the trim bench, which searches on short transistor runs of the whole analog part in calibration mode, following the controller's rules and target count, and then runs transistor pulses at the band and code found. Rows that are not met at every corner stand in signoff/pending with their reasons.
 
 | Row (specification's limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| centre error after the macro's own calibration, whole circuit (4 %) | 1.34 % (band 2, code 11) | 50.9 % | 77.6 % | 5.76 % (band 3, code 0) |
-| centre of the antenna current, four antennas (720 to 780 MHz) | 756 to 759 MHz | 367 to 374 MHz | 174 to 183 MHz | 796 to 798 MHz |
-| step between the codes that bracket the target (1.2 %) | 0.28 % | no bracket | no bracket | no bracket |
-| -10 dB bandwidth (450 MHz) | 616 to 617 MHz | 678 to 689 MHz | 304 to 310 MHz | 660 to 662 MHz |
-| peak antenna current, top gain (3 mA) | 3.03 to 3.21 mA | 0.91 to 0.99 mA | 1.12 to 1.29 mA | 4.95 to 5.33 mA |
-| current 5 ns after the bit, share of the peak (5 %) | 0.25 % | 5.9 % | 27 % | 0.09 % |
-| gain span over 8 codes (12 dB) | 21.5 dB | 13.0 dB | 17.4 dB | 25.2 dB |
-| smallest gain step (0 dB) | 0.80 dB | -1.40 dB | 0.10 dB | 0.96 dB |
-| correlation of the two polarities, 10 mismatch samples (-0.9) | -0.94 at worst | -0.84 at worst | -0.76 at worst | -0.95 at worst |
-| average power, 1 MHz PRF, top gain (300 uW) | 157 uW | | | |
-| peak current spread over the antennas, stretch (1 dB) | 0.49 dB | | | |
+| band and code found by the search | 4, 9 | 1, 10 | 1, 23 | 10, 14 |
+| centre of the antenna current, four antennas (720 to 780 MHz) | 742 to 746 MHz | 816 to 819 MHz | 863 to 871 MHz | 675 to 678 MHz |
+| step between neighbouring codes at the one found (1.2 %) | 0.15 % | 0.13 % | 0.10 % | 0.13 % |
+| -10 dB bandwidth (450 MHz) | 714 to 718 MHz | 679 to 681 MHz | 933 to 940 MHz | 661 to 665 MHz |
+| peak antenna current, top gain (3 mA) | 5.36 to 5.66 mA | 3.59 to 3.79 mA | 2.56 to 2.90 mA | 8.13 to 8.58 mA |
+| current 5 ns after the bit, share of the peak (5 %) | 1.85 % | 0.54 % | 0.08 % | 1.69 % |
+| gain span over 8 codes (12 dB) | 17.4 dB | 18.6 dB | 19.3 dB | 18.6 dB |
+| smallest gain step (0 dB) | 1.10 dB | 0.98 dB | 0.96 dB | 1.21 dB |
+| centre at gain code 0 (720 to 780 MHz) | 672 MHz | 812 MHz | 844 MHz | 628 MHz |
+| correlation of the two polarities, 10 mismatch samples (-0.9) | -0.985 at worst | -0.940 at worst | -0.991 at worst | -0.995 at worst |
+| average power, 1 MHz PRF, top gain (300 uW) | 178 uW | 148 uW | 133 uW | 243 uW |
+| oscillator tail margin over Vdsat, osc bench (50 mV) | 0.32 V | 0.26 V | 0.12 V | 0.50 V |
+| oscillator drain swing, peak to peak, osc bench | 0.69 V | 0.62 V | 0.70 V | 0.69 V |
+| lowest well voltage in a pulse, osc bench (-0.2 V) | 0.11 V | 0.16 V | 0.07 V | 0.01 V |
+| fine span f(31)/f(0), smallest band, bands bench (1.20) | 1.030 | 1.023 | 1.024 | 1.037 |
 
-The oscillator does not start at ss_cold or ss_hot (design review D1), so the search there clamps at code 31 and the pulses carry only the injection kick. At ff_cold the slowest band is still too fast, because the fine span of each band is only 1.055 to 1.08 (design review D2). The centre frequency, bandwidth and gain figures above come from the trim and gain benches, which search on short transistor runs of the oscillator in place of the model, and then run transistor pulses at the band and code found. Both searches follow the controller's rules and its target count.
-
-The whole-circuit run (system bench) took 2642 s at tt, 897 s at ss_cold, 908 s at ss_hot and 2997 s at ff_cold of ngspice analysis time on one thread each, with the four corners running side by side among the other benches, from reset through eight calibration windows and four bits.
+The oscillator now starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The centre frequency is met at tt only. The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency at the slow corners and below it at ff_cold, by up to 21 %, so one target count cannot serve every corner (design notes, pulse centre). The whole-circuit bench (system), which calibrates from reset through ten windows and then sends four bits, is run by the sign-off at every corner; its CPU times are recorded below when a whole run has been made.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
 The plot is drawn by `make run` (doc/plot_pulse.tcl) from the whole-circuit run at tt.
 
+## Layout
+
+osc_core is drawn by layout/osc_core.tcl in Magic: the cross-coupled pair in common-centroid islands with dummies, the tails in one diffusion on a common source, loads, varactors and timing-capacitor halves mirrored about the centre line, and the sixteen-band units in a row below. It has no DRC errors in the kit's deck and matches its schematic in LVS (signoff/osc_core.toml), and every bench of signoff/hinpulse.toml runs its extraction.
+
+![osc_core layout](doc/img/osc_core_layout.png)
 
 ## Using it
 

@@ -21,7 +21,7 @@ The isolated p-well was tried in simulation only. No two-device test cell was dr
 
 ## Resistor loads
 
-The fix was to give up the diode loads. The loads are now rppd resistors R2 and R3 (6 um by 14.5 um, about 650 ohm), fed from AVDD through a shared common-mode resistor R4 (12 um by 11.5 um, about 260 ohm). The drain level no longer depends on a threshold with body effect, so the source nodes sit near AVDD less R4's drop, less a pair Vgs. The frequency of a resistor-loaded source-coupled multivibrator is close to 1/(8 R C), so it follows the rppd and MIM corners rather than the hv threshold, and the sixteen bands cover that spread. The swing is 2 I R, about 0.45 to 0.65 V peak to peak single-ended, which the driver pair switches fully.
+The fix was to give up the diode loads. The loads are now rppd resistors R2 and R3 (6 um by 14 um, about 630 ohm), fed from AVDD through a shared common-mode resistor R4 (12 um by 11.5 um, about 260 ohm). The drain level no longer depends on a threshold with body effect, so the source nodes sit near AVDD less R4's drop, less a pair Vgs. The frequency of a resistor-loaded source-coupled multivibrator is close to 1/(8 R C), so it follows the rppd and MIM corners rather than the hv threshold, and the sixteen bands cover that spread. The swing is close to 2 I R. With 0.55 mA tails the fastest band swung only 0.29 to 0.30 V with the driver attached, so the tails were raised to 0.75 mA (M5 and M6, 300 um), which raises the swing without moving the frequency; the osc bench then gives 0.62 to 0.87 V peak to peak single-ended at every corner.
 
 R4 carries the constant sum of both tails, so it moves the common mode and not the cycle. It keeps the driver pair's gates low enough for that pair to stay in saturation. Without R4 the drains sat within 0.3 V of AVDD.
 
@@ -37,7 +37,7 @@ Pulling both source nodes to ground before OSC_EN left the well, which follows t
 
 ## Sixteen bands
 
-Four bands and a fine span of 1.06 covered 687 to 853 MHz at tt. The capacitor bank is now four binary groups (1, 2, 4 and 8 units of 3.8 um by 3.8 um MIM, each with its own switch), about 3 % of the base capacitance a unit, so sixteen bands cover a ratio of about 1.5. At tt the band-0 frequency lies near 750 MHz, so the bands reach upwards to the fast corners and nothing remains below for the slow ones.
+Four bands and a fine span of 1.06 covered 687 to 853 MHz at tt. The capacitor bank is now four binary groups (1, 2, 4 and 8 units of 4.4 um by 4.4 um MIM, each with its own switch), about 2.7 % of the base capacitance a unit. With 3.8 um units (2.0 % a unit, bands bench at tt) the search at ff_cold clamped at band 15, so the units were enlarged and the loads lengthened by 8 % to move the whole range down. The search then lands at band 4 at tt, band 1 at ss_cold and ss_hot and band 10 at ff_cold (trim bench). At ss_hot the fine span shrinks to 1.024, below the band unit, so neighbouring bands leave gaps of up to 0.7 fine steps (row band_overlap).
 
 ## Varactor tuning lost at 750 MHz
 
