@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, and E1 to E5 come from a reading of the revised plan after that cut. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, and its figures are those of the schematic.
+The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, and E1 to E5 come from a reading of the revised plan after that cut. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, with osc_core extracted from its layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R8
      - The varactor stays in depletion, so the fine span is about 1.2 at ss, short of the old 1.30.
      - serious
-     - Four bands; the varactors dominate the timing capacitance. The kit's model gives a much smaller span, 1.060 at tt and 1.080 at ff_cold (D2).
+     - Sixteen bands (E2); the varactors dominate the timing capacitance. The kit's model gives a much smaller span, about 1.02 to 1.04 with the resistor-loaded core (D2).
      - bench bands (row fine_span)
    * - R9
      - Bits sent before CAL_DONE fire full pulses at trial codes.
@@ -60,8 +60,8 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - C1
      - A plain compare at code 16 can keep a band whose codes cannot reach 750 MHz.
      - serious
-     - The band windows compare with a split midway between bands (BAND_SPLIT2 in cal_ctrl).
-     - bench ctrl, which sweeps the untrimmed frequency in 100 steps from 600 to 1000 MHz at band ratios 1.10 to 1.14
+     - Each band window compares with a split midway between neighbouring bands (band_split2 in cal_ctrl, from TARGET2 and BAND_UNIT_PERMILLE).
+     - bench ctrl, which sweeps the untrimmed frequency over 0.95 to 1.36 times the target in 100 steps at five band units from 0.84 to 1.16 times the design unit
    * - C2
      - At gain code 0 the mirror poles fall to about 0.7 GHz, where no row measures the pulse shape.
      - serious
