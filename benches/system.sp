@@ -35,10 +35,10 @@ xdut AVDD DVDD 0 IBIAS REFCLK RST_N DIN POL GAIN2 GAIN1 GAIN0 CAL_DONE
 + BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 ANTP ANTN hinpulse
 xant ANTP ANTN antenna ca=4.5p la=6n
 
-* starting values, without which the operating point at ff_cold does not converge
+* starting values for the bias lines, without which the operating point at ff_cold does not
+* converge; more of them (VTUNE, well, drains) stop it converging at ss_hot
 .nodeset v(IBIAS)=0.8 v(xdut.xtx.vbn_osc)=0.8 v(xdut.xtx.vbn_drv)=0.8 v(xdut.xtx.vbn_dly)=0.8
-+ v(xdut.xtx.vbn_lim)=0.8 v(xdut.xtx.vtune)={vdd - 0.3} v(xdut.xtx.xosc.w)={vdd - 0.3}
-+ v(xdut.xtx.outp)={vdd} v(xdut.xtx.outn)={vdd}
++ v(xdut.xtx.vbn_lim)=0.8
 
 .control
 set num_threads=1
