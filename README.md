@@ -32,7 +32,8 @@ Figures from `signoff sim` runs of this tree, one bench at one corner each, with
 
 | Row (specification's limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| band and code found by the search | 4, 9 | 1, 10 | 1, 23 | 10, 14 |
+| centre error after the macro's own calibration, whole circuit (4 %) | 2.09 % (band 4, code 9) | 7.99 % (band 1, code 11) | 10.4 % (band 1, code 26) | 10.8 % (band 10, code 14) |
+| band and code found by the trim bench's search | 4, 9 | 1, 10 | 1, 23 | 10, 14 |
 | centre of the antenna current, four antennas (720 to 780 MHz) | 742 to 746 MHz | 816 to 819 MHz | 863 to 871 MHz | 675 to 678 MHz |
 | step between neighbouring codes at the one found (1.2 %) | 0.15 % | 0.13 % | 0.10 % | 0.13 % |
 | -10 dB bandwidth (450 MHz) | 714 to 718 MHz | 679 to 681 MHz | 933 to 940 MHz | 661 to 665 MHz |
@@ -48,7 +49,7 @@ Figures from `signoff sim` runs of this tree, one bench at one corner each, with
 | lowest well voltage in a pulse, osc bench (-0.2 V) | 0.11 V | 0.16 V | 0.07 V | 0.01 V |
 | fine span f(31)/f(0), smallest band, bands bench (1.20) | 1.030 | 1.023 | 1.024 | 1.037 |
 
-The oscillator now starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The centre frequency is met at tt only. The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency at the slow corners and below it at ff_cold, by up to 21 %, so one target count cannot serve every corner (design notes, pulse centre). The whole-circuit bench (system), which calibrates from reset through ten windows and then sends four bits, is run by the sign-off at every corner; its CPU times are recorded below when a whole run has been made.
+The oscillator now starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The centre frequency is met at tt only. The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency at the slow corners and below it at ff_cold, by up to 21 %, so one target count cannot serve every corner (design notes, pulse centre). The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits; its figures at tt, ss_cold and ff_cold are from a CI run of commit 9300b72 and at ss_hot from one of commit 1cd0248, which differ from this tree only in the bench's starting values for the operating point. Those runs took 2980 s at tt, 2558 s at ss_cold, 2120 s at ss_hot and 3411 s at ff_cold of ngspice analysis time on one thread each, with the corners running side by side among the other benches.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
