@@ -44,9 +44,14 @@ veq eq 0 0
 vband band3 0 0
 xosc osc_en hold eq inj_p inj_n well_hold band3 band3 band3 band3 vtune vbn_osc outp outn bsup 0 osc_core
 
+* starting values for the bias lines and the idle core, without which the
+* operating point does not converge at ss_cold when the string draws more
+* current than drawn (the same lines as in the osc bench)
+.nodeset v(ibias)=0.8 v(vbn_osc)=0.8 v(vbn_drv)=0.8 v(vbn_dly)=0.8 v(vbn_lim)=0.8 v(outp)={vdd} v(outn)={vdd}
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e9
 save v(vtune) v(xosc.w) i(vavdd)
 
 * static transfer: 32 codes
