@@ -15,7 +15,9 @@ vbsup bsup 0 {vdd}
 ibias bsup ibias 5u
 xbias ibias vbn_osc vbn_drv vbn_dly vbn_lim avdd 0 bias
 
-* tail replica for Vdsat, same size and bias as M5 and M6 at a fixed drain
+* tail replica for Vdsat, same size and bias as M5 and M6 at a fixed drain; the
+* extracted core renumbers its devices, so the bench cannot read M5 itself, and
+* this size is edited together with osc_core's tails
 xrep rep vbn_osc 0 0 sg13_hv_nmos w=300u l=0.5u ng=30
 vrep rep 0 0.3
 

@@ -115,7 +115,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - E4
      - The offset between a calibration window and a pulse may depend on the gain code.
      - serious
-     - Not decided. The offset between the window and the pulse now depends more on the corner than on the gain code, because the antenna's own resonance pulls the short pulse's spectrum when the driver is slow; cal_ctrl keeps one target count.
+     - Not built. The offset between the window and the pulse depends more on the corner than on the gain code. A run of one pulse with its strobes saved (design notes, pulse centre) shows why: the antenna network does not move the centre (its series branch and the driver's whole output give the same figure), but the driver's mirrors turn on 0.7 to 1.0 ns after OSC_EN and pass more or less of the oscillator's long injected first lobe by corner. At tt the centre at gain codes 0 and 1 lies 9.7 % and 2.3 % below code 7, and codes 2 to 7 lie within 1.4 %. cal_ctrl keeps one target count. Open.
      - gain (fc_mhz at gain code 7 beside fc0_mhz at code 0, same band and code, every corner); trim (osc_mhz beside fc_mhz)
    * - E5
      - Slicing only the mirrors leaves the pair's drain capacitance on the diode node, so the code-0 pole stays near 0.76 of the top-gain pole.

@@ -9,7 +9,7 @@ module osc_model (
 );
 
     real f0_mhz = 900.0;
-    real band_unit = 0.020;
+    real band_unit = 0.027;  // the design unit of cal_ctrl (BAND_UNIT_PERMILLE); each case sets its own
     real fine_span = 1.035;
     real start_delay = 1.0;
     real limiter_delay = 3.0;

@@ -49,7 +49,7 @@ Figures from `signoff sim` runs of this tree, one bench at one corner each, with
 | lowest well voltage in a pulse, osc bench (-0.2 V) | 0.11 V | 0.16 V | 0.07 V | 0.01 V |
 | fine span f(31)/f(0), smallest band, bands bench (1.20) | 1.030 | 1.023 | 1.024 | 1.037 |
 
-The oscillator now starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The centre frequency is met at tt only. The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency at the slow corners and below it at ff_cold, by up to 21 %, so one target count cannot serve every corner (design notes, pulse centre). The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits; its figures at tt, ss_cold and ff_cold are from a CI run of commit 9300b72 and at ss_hot from one of commit 1cd0248, which differ from this tree only in the bench's starting values for the operating point. Those runs took 2980 s at tt, 2558 s at ss_cold, 2120 s at ss_hot and 3411 s at ff_cold of ngspice analysis time on one thread each, with the corners running side by side among the other benches.
+The oscillator now starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The centre frequency is met at tt only. The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency at the slow corners and below it at ff_cold, by up to 21 %, so one target count cannot serve every corner (design notes, pulse centre). A pulse run with its strobes saved traces this to the driver, whose mirrors turn on 0.7 to 1.0 ns after the oscillator and so pass more or less of its long injected first lobe by corner; what-if runs with behavioural stand-ins in an experiment copy point to a driver that is on before the oscillator starts and a smaller injection, which is not built yet. The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits; its figures at tt, ss_cold and ff_cold are from a CI run of commit 9300b72 and at ss_hot from one of commit 1cd0248, which differ from this tree only in the bench's starting values for the operating point. Those runs took 2980 s at tt, 2558 s at ss_cold, 2120 s at ss_hot and 3411 s at ff_cold of ngspice analysis time on one thread each, with the corners running side by side among the other benches.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
