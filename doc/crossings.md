@@ -31,10 +31,10 @@ Each block bench is run once at four crossings of the specification's ranges, ou
 | sequencer | ff_hot_low | every row met |
 | sequencer | ss_hot_bcs | every row met |
 | sequencer | ff_cold_wcs | every row met |
-| driver | ss_cold_typ | missed: driver_pole |
-| driver | ff_hot_low | missed: driver_pole |
-| driver | ss_hot_bcs | missed: driver_peak, driver_pole |
-| driver | ff_cold_wcs | missed: driver_pole |
+| driver | ss_cold_typ | missed: driver_peak, driver_pole_low, driver_pole, driver_steer |
+| driver | ff_hot_low | missed: driver_pole_low, driver_pole, driver_steer |
+| driver | ss_hot_bcs | missed: driver_peak, driver_pole_low, driver_pole, driver_steer |
+| driver | ff_cold_wcs | missed: driver_pole_low, driver_pole, driver_steer |
 | dac | ss_cold_typ | every row met |
 | dac | ff_hot_low | every row met |
 | dac | ss_hot_bcs | every row met |
@@ -276,28 +276,30 @@ Each block bench is run once at four crossings of the specification's ranges, ou
 | sequencer | ff_cold_wcs | osc_fall | 2.993e-7 | | | no row |
 | sequencer | ff_cold_wcs | setup_ns | 0.9322 to 1.013 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
 | sequencer | ff_cold_wcs | width_err_ns | 0.01135 to 0.01178 | sequencer_width | at most 0.15 ns | met |
-| driver | ss_cold_typ | energy_pj | 109 | | | no row |
-| driver | ss_cold_typ | gate_pp_v | 0.1988 | | | no row |
-| driver | ss_cold_typ | idle_ua | 0.0001883 | driver_idle | at most 0.1 uA | met |
-| driver | ss_cold_typ | load_leak_pct | 0.02202 | driver_load | at most 1 % | met |
-| driver | ss_cold_typ | min_step_db | 0.6687 | | | no row |
-| driver | ss_cold_typ | peak0_ma | 0.5708 | | | no row |
-| driver | ss_cold_typ | peak_ma | 3.877 | driver_peak | at least 3 mA | met |
-| driver | ss_cold_typ | pole0_ghz | 0.9454 | | | no row |
-| driver | ss_cold_typ | pole_ghz | 1.061 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
-| driver | ss_cold_typ | span_db | 16.64 | | | no row |
-| driver | ss_cold_typ | steer_pct | 85.37 | | | no row |
-| driver | ff_hot_low | energy_pj | 124.3 | | | no row |
-| driver | ff_hot_low | gate_pp_v | 0.1917 | | | no row |
-| driver | ff_hot_low | idle_ua | 0.002556 | driver_idle | at most 0.1 uA | met |
-| driver | ff_hot_low | load_leak_pct | 0.04404 | driver_load | at most 1 % | met |
-| driver | ff_hot_low | min_step_db | 0.6226 | | | no row |
-| driver | ff_hot_low | peak0_ma | 0.5934 | | | no row |
-| driver | ff_hot_low | peak_ma | 3.762 | driver_peak | at least 3 mA | met |
-| driver | ff_hot_low | pole0_ghz | 0.9454 | | | no row |
+| driver | ss_cold_typ | energy_pj | 103.6 | | | no row |
+| driver | ss_cold_typ | gate_pp_v | 0.4099 | | | no row |
+| driver | ss_cold_typ | idle_ua | 2.226e-6 | driver_idle | at most 0.1 uA | met |
+| driver | ss_cold_typ | load_leak_pct | 0.01665 | driver_load | at most 1 % | met |
+| driver | ss_cold_typ | min_step_db | 1.007 | | | no row |
+| driver | ss_cold_typ | pair_sat_v | -0.1303 | | | no row |
+| driver | ss_cold_typ | peak0_ma | 0.3755 | | | no row |
+| driver | ss_cold_typ | peak_ma | 2.964 | driver_peak | at least 3 mA | missed |
+| driver | ss_cold_typ | pole0_ghz | 1.061 | driver_pole_low | at least 2 GHz (signed off at ss_hot only) | missed |
+| driver | ss_cold_typ | pole_ghz | 1.124 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
+| driver | ss_cold_typ | span_db | 17.94 | | | no row |
+| driver | ss_cold_typ | steer_pct | 65.97 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
+| driver | ff_hot_low | energy_pj | 111.2 | | | no row |
+| driver | ff_hot_low | gate_pp_v | 0.4466 | | | no row |
+| driver | ff_hot_low | idle_ua | 0.003949 | driver_idle | at most 0.1 uA | met |
+| driver | ff_hot_low | load_leak_pct | 0.052 | driver_load | at most 1 % | met |
+| driver | ff_hot_low | min_step_db | 1.027 | | | no row |
+| driver | ff_hot_low | pair_sat_v | -0.08658 | | | no row |
+| driver | ff_hot_low | peak0_ma | 0.4011 | | | no row |
+| driver | ff_hot_low | peak_ma | 3.186 | driver_peak | at least 3 mA | met |
+| driver | ff_hot_low | pole0_ghz | 1.001 | driver_pole_low | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ff_hot_low | pole_ghz | 1.124 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
-| driver | ff_hot_low | span_db | 16.04 | | | no row |
-| driver | ff_hot_low | steer_pct | 76.96 | | | no row |
+| driver | ff_hot_low | span_db | 18 | | | no row |
+| driver | ff_hot_low | steer_pct | 67.79 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
 | driver | ss_hot_bcs | energy_pj | 98.72 | | | no row |
 | driver | ss_hot_bcs | gate_pp_v | 0.4497 | | | no row |
 | driver | ss_hot_bcs | idle_ua | 0.0002832 | driver_idle | at most 0.1 uA | met |
@@ -306,10 +308,10 @@ Each block bench is run once at four crossings of the specification's ranges, ou
 | driver | ss_hot_bcs | pair_sat_v | -0.08979 | | | no row |
 | driver | ss_hot_bcs | peak0_ma | 0.345 | | | no row |
 | driver | ss_hot_bcs | peak_ma | 2.679 | driver_peak | at least 3 mA | missed |
-| driver | ss_hot_bcs | pole0_ghz | 0.9454 | | | no row |
+| driver | ss_hot_bcs | pole0_ghz | 0.9454 | driver_pole_low | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ss_hot_bcs | pole_ghz | 1.061 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ss_hot_bcs | span_db | 17.8 | | | no row |
-| driver | ss_hot_bcs | steer_pct | 66.87 | | | no row |
+| driver | ss_hot_bcs | steer_pct | 66.87 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
 | driver | ff_cold_wcs | energy_pj | 177.3 | | | no row |
 | driver | ff_cold_wcs | gate_pp_v | 0.4295 | | | no row |
 | driver | ff_cold_wcs | idle_ua | 7.782e-5 | driver_idle | at most 0.1 uA | met |
@@ -318,97 +320,97 @@ Each block bench is run once at four crossings of the specification's ranges, ou
 | driver | ff_cold_wcs | pair_sat_v | -0.09075 | | | no row |
 | driver | ff_cold_wcs | peak0_ma | 0.5399 | | | no row |
 | driver | ff_cold_wcs | peak_ma | 4.482 | driver_peak | at least 3 mA | met |
-| driver | ff_cold_wcs | pole0_ghz | 1.19 | | | no row |
+| driver | ff_cold_wcs | pole0_ghz | 1.19 | driver_pole_low | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ff_cold_wcs | pole_ghz | 1.415 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ff_cold_wcs | span_db | 18.38 | | | no row |
-| driver | ff_cold_wcs | steer_pct | 66.39 | | | no row |
-| dac | ss_cold_typ | max_step_mv | 14.56 | | | no row |
-| dac | ss_cold_typ | min_step_mv | 14.55 | dac_monotonic | at least 0 mV | met |
-| dac | ss_cold_typ | settle_ns | 405.5 | dac_settle | at most 1000 ns | met |
-| dac | ss_cold_typ | string_ua | 9.243 | dac_current | at most 12 uA | met |
-| dac | ss_cold_typ | t_in | 5.055e-7 | | | no row |
-| dac | ss_cold_typ | vtune0_v | 1.754 | | | no row |
+| driver | ff_cold_wcs | steer_pct | 66.39 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
+| dac | ss_cold_typ | max_step_mv | 14.49 | | | no row |
+| dac | ss_cold_typ | min_step_mv | 14.48 | dac_monotonic | at least 0 mV | met |
+| dac | ss_cold_typ | settle_ns | 406.4 | dac_settle | at most 1000 ns | met |
+| dac | ss_cold_typ | string_ua | 8.568 | dac_current | at most 12 uA | met |
+| dac | ss_cold_typ | t_in | 5.064e-7 | | | no row |
+| dac | ss_cold_typ | vtune0_v | 1.756 | | | no row |
 | dac | ss_cold_typ | vtune31_v | 2.205 | | | no row |
 | dac | ss_cold_typ | well_final | 2.205 | | | no row |
-| dac | ss_cold_typ | window_v | 0.4511 | | | no row |
-| dac | ff_hot_low | max_step_mv | 14.48 | | | no row |
-| dac | ff_hot_low | min_step_mv | 14.47 | dac_monotonic | at least 0 mV | met |
-| dac | ff_hot_low | settle_ns | 362.3 | dac_settle | at most 1000 ns | met |
-| dac | ff_hot_low | string_ua | 9.143 | dac_current | at most 12 uA | met |
-| dac | ff_hot_low | t_in | 4.623e-7 | | | no row |
-| dac | ff_hot_low | vtune0_v | 1.756 | | | no row |
+| dac | ss_cold_typ | window_v | 0.4491 | | | no row |
+| dac | ff_hot_low | max_step_mv | 14.42 | | | no row |
+| dac | ff_hot_low | min_step_mv | 14.41 | dac_monotonic | at least 0 mV | met |
+| dac | ff_hot_low | settle_ns | 363.2 | dac_settle | at most 1000 ns | met |
+| dac | ff_hot_low | string_ua | 8.475 | dac_current | at most 12 uA | met |
+| dac | ff_hot_low | t_in | 4.632e-7 | | | no row |
+| dac | ff_hot_low | vtune0_v | 1.758 | | | no row |
 | dac | ff_hot_low | vtune31_v | 2.205 | | | no row |
 | dac | ff_hot_low | well_final | 2.205 | | | no row |
-| dac | ff_hot_low | window_v | 0.4487 | | | no row |
-| dac | ss_hot_bcs | max_step_mv | 14.58 | | | no row |
-| dac | ss_hot_bcs | min_step_mv | 14.58 | dac_monotonic | at least 0 mV | met |
-| dac | ss_hot_bcs | settle_ns | 325.5 | dac_settle | at most 1000 ns | met |
-| dac | ss_hot_bcs | string_ua | 10.14 | dac_current | at most 12 uA | met |
-| dac | ss_hot_bcs | t_in | 4.255e-7 | | | no row |
-| dac | ss_hot_bcs | vtune0_v | 1.753 | | | no row |
+| dac | ff_hot_low | window_v | 0.4468 | | | no row |
+| dac | ss_hot_bcs | max_step_mv | 14.52 | | | no row |
+| dac | ss_hot_bcs | min_step_mv | 14.51 | dac_monotonic | at least 0 mV | met |
+| dac | ss_hot_bcs | settle_ns | 326.2 | dac_settle | at most 1000 ns | met |
+| dac | ss_hot_bcs | string_ua | 9.399 | dac_current | at most 12 uA | met |
+| dac | ss_hot_bcs | t_in | 4.262e-7 | | | no row |
+| dac | ss_hot_bcs | vtune0_v | 1.755 | | | no row |
 | dac | ss_hot_bcs | vtune31_v | 2.205 | | | no row |
 | dac | ss_hot_bcs | well_final | 2.205 | | | no row |
-| dac | ss_hot_bcs | window_v | 0.452 | | | no row |
-| dac | ff_cold_wcs | max_step_mv | 17.68 | | | no row |
-| dac | ff_cold_wcs | min_step_mv | 17.67 | dac_monotonic | at least 0 mV | met |
-| dac | ff_cold_wcs | settle_ns | 449.9 | dac_settle | at most 1000 ns | met |
-| dac | ff_cold_wcs | string_ua | 10.29 | dac_current | at most 12 uA | met |
-| dac | ff_cold_wcs | t_in | 5.499e-7 | | | no row |
-| dac | ff_cold_wcs | vtune0_v | 2.147 | | | no row |
+| dac | ss_hot_bcs | window_v | 0.4499 | | | no row |
+| dac | ff_cold_wcs | max_step_mv | 17.6 | | | no row |
+| dac | ff_cold_wcs | min_step_mv | 17.59 | dac_monotonic | at least 0 mV | met |
+| dac | ff_cold_wcs | settle_ns | 450.9 | dac_settle | at most 1000 ns | met |
+| dac | ff_cold_wcs | string_ua | 9.536 | dac_current | at most 12 uA | met |
+| dac | ff_cold_wcs | t_in | 5.509e-7 | | | no row |
+| dac | ff_cold_wcs | vtune0_v | 2.149 | | | no row |
 | dac | ff_cold_wcs | vtune31_v | 2.695 | | | no row |
 | dac | ff_cold_wcs | well_final | 2.695 | | | no row |
-| dac | ff_cold_wcs | window_v | 0.5478 | | | no row |
-| osc | ss_cold_typ | amp_start | 0.5759 to 0.6329 | | | no row |
-| osc | ss_cold_typ | amp_steady | 0.1293 to 0.4311 | | | no row |
-| osc | ss_cold_typ | amp_v | 0.5759 to 0.6329 | | | no row |
-| osc | ss_cold_typ | outp_max | 1.87 to 2.022 | | | no row |
-| osc | ss_cold_typ | outp_min | 1.576 to 1.748 | | | no row |
-| osc | ss_cold_typ | start_pct | 146.6 to 447.5 | osc_start | at least 90 % | met |
-| osc | ss_cold_typ | swing_v | 0.1247 to 0.4453 | osc_swing | at least 0.2 V | missed |
-| osc | ss_cold_typ | tail_margin_v | 0.4488 to 0.5215 | osc_tail_margin | at least 0.05 V | met |
-| osc | ss_cold_typ | tail_vdsat_v | 0.1358 | | | no row |
-| osc | ss_cold_typ | tn_min | 0.5918 to 0.6574 | | | no row |
-| osc | ss_cold_typ | tp_min | 0.5846 to 0.6572 | | | no row |
-| osc | ss_cold_typ | well_low | 0.1394 to 0.6143 | | | no row |
-| osc | ss_cold_typ | well_min_v | 0.1394 to 0.6143 | well_min | at least -0.2 V | met |
-| osc | ff_hot_low | amp_start | 0.6875 to 0.7512 | | | no row |
-| osc | ff_hot_low | amp_steady | 0.1752 to 0.5398 | | | no row |
-| osc | ff_hot_low | amp_v | 0.6875 to 0.7512 | | | no row |
-| osc | ff_hot_low | outp_max | 1.781 to 1.966 | | | no row |
-| osc | ff_hot_low | outp_min | 1.408 to 1.615 | | | no row |
-| osc | ff_hot_low | start_pct | 139.1 to 393 | osc_start | at least 90 % | met |
-| osc | ff_hot_low | swing_v | 0.17 to 0.5579 | osc_swing | at least 0.2 V | missed |
-| osc | ff_hot_low | tail_margin_v | 0.3946 to 0.4719 | osc_tail_margin | at least 0.05 V | met |
-| osc | ff_hot_low | tail_vdsat_v | 0.165 | | | no row |
-| osc | ff_hot_low | tn_min | 0.561 to 0.6369 | | | no row |
-| osc | ff_hot_low | tp_min | 0.5597 to 0.6368 | | | no row |
-| osc | ff_hot_low | well_low | 0.1073 to 0.5472 | | | no row |
-| osc | ff_hot_low | well_min_v | 0.1073 to 0.5472 | well_min | at least -0.2 V | met |
-| osc | ss_hot_bcs | amp_start | 0.5409 to 0.5907 | | | no row |
-| osc | ss_hot_bcs | amp_steady | 0.01041 to 0.3976 | | | no row |
-| osc | ss_hot_bcs | amp_v | 0.5409 to 0.5907 | | | no row |
-| osc | ss_hot_bcs | outp_max | 1.777 to 1.966 | | | no row |
-| osc | ss_hot_bcs | outp_min | 1.566 to 1.769 | | | no row |
-| osc | ss_hot_bcs | start_pct | 148.4 to 5215 | osc_start | at least 90 % | met |
-| osc | ss_hot_bcs | swing_v | 0.008984 to 0.4007 | osc_swing | at least 0.2 V | missed |
-| osc | ss_hot_bcs | tail_margin_v | 0.3924 to 0.4412 | osc_tail_margin | at least 0.05 V | met |
-| osc | ss_hot_bcs | tail_vdsat_v | 0.1674 | | | no row |
-| osc | ss_hot_bcs | tn_min | 0.5607 to 0.6086 | | | no row |
-| osc | ss_hot_bcs | tp_min | 0.5598 to 0.607 | | | no row |
-| osc | ss_hot_bcs | well_low | 0.1876 to 0.6583 | | | no row |
-| osc | ss_hot_bcs | well_min_v | 0.1876 to 0.6583 | well_min | at least -0.2 V | met |
-| osc | ff_cold_wcs | amp_start | 1.043 to 1.117 | | | no row |
-| osc | ff_cold_wcs | amp_steady | 0.5167 to 0.6165 | | | no row |
-| osc | ff_cold_wcs | amp_v | 1.043 to 1.117 | | | no row |
-| osc | ff_cold_wcs | outp_max | 2.405 to 2.467 | | | no row |
-| osc | ff_cold_wcs | outp_min | 1.792 to 1.886 | | | no row |
-| osc | ff_cold_wcs | start_pct | 181.1 to 202.3 | osc_start | at least 90 % | met |
-| osc | ff_cold_wcs | swing_v | 0.5191 to 0.6747 | osc_swing | at least 0.2 V | met |
-| osc | ff_cold_wcs | tail_margin_v | 0.6184 to 0.8814 | osc_tail_margin | at least 0.05 V | met |
-| osc | ff_cold_wcs | tail_vdsat_v | 0.134 | | | no row |
-| osc | ff_cold_wcs | tn_min | 0.7582 to 1.015 | | | no row |
-| osc | ff_cold_wcs | tp_min | 0.7524 to 1.015 | | | no row |
-| osc | ff_cold_wcs | well_low | -0.0409 to 0.4938 | | | no row |
-| osc | ff_cold_wcs | well_min_v | -0.0409 to 0.4938 | well_min | at least -0.2 V | met |
+| dac | ff_cold_wcs | window_v | 0.5456 | | | no row |
+| osc | ss_cold_typ | amp_start | 0.762 to 0.8406 | | | no row |
+| osc | ss_cold_typ | amp_steady | 0.5699 to 0.6612 | | | no row |
+| osc | ss_cold_typ | amp_v | 0.762 to 0.8406 | | | no row |
+| osc | ss_cold_typ | outp_max | 1.927 to 1.978 | | | no row |
+| osc | ss_cold_typ | outp_min | 1.249 to 1.352 | | | no row |
+| osc | ss_cold_typ | start_pct | 127.1 to 134 | osc_start | at least 90 % | met |
+| osc | ss_cold_typ | swing_v | 0.5754 to 0.7288 | osc_swing | at least 0.76 V | missed |
+| osc | ss_cold_typ | tail_margin_v | 0.2494 to 0.3142 | osc_tail_margin | at least 0.05 V | met |
+| osc | ss_cold_typ | tail_vdsat_v | 0.1357 | | | no row |
+| osc | ss_cold_typ | tn_min | 0.3944 to 0.4499 | | | no row |
+| osc | ss_cold_typ | tp_min | 0.385 to 0.4499 | | | no row |
+| osc | ss_cold_typ | well_low | 0.1309 to 0.5812 | | | no row |
+| osc | ss_cold_typ | well_min_v | 0.1309 to 0.5812 | well_min | at least -0.2 V | met |
+| osc | ff_hot_low | amp_start | 0.8719 to 0.9285 | | | no row |
+| osc | ff_hot_low | amp_steady | 0.682 to 0.7977 | | | no row |
+| osc | ff_hot_low | amp_v | 0.8719 to 0.9285 | | | no row |
+| osc | ff_hot_low | outp_max | 1.842 to 1.913 | | | no row |
+| osc | ff_hot_low | outp_min | 1.035 to 1.154 | | | no row |
+| osc | ff_hot_low | start_pct | 116.4 to 127.8 | osc_start | at least 90 % | met |
+| osc | ff_hot_low | swing_v | 0.6882 to 0.8777 | osc_swing | at least 0.76 V | missed |
+| osc | ff_hot_low | tail_margin_v | 0.1573 to 0.2198 | osc_tail_margin | at least 0.05 V | met |
+| osc | ff_hot_low | tail_vdsat_v | 0.1649 | | | no row |
+| osc | ff_hot_low | tn_min | 0.3252 to 0.3847 | | | no row |
+| osc | ff_hot_low | tp_min | 0.3222 to 0.3846 | | | no row |
+| osc | ff_hot_low | well_low | 0.1014 to 0.5402 | | | no row |
+| osc | ff_hot_low | well_min_v | 0.1014 to 0.5402 | well_min | at least -0.2 V | met |
+| osc | ss_hot_bcs | amp_start | 0.7184 to 0.7774 | | | no row |
+| osc | ss_hot_bcs | amp_steady | 0.4861 to 0.6944 | | | no row |
+| osc | ss_hot_bcs | amp_v | 0.7184 to 0.7774 | | | no row |
+| osc | ss_hot_bcs | outp_max | 1.837 to 1.945 | | | no row |
+| osc | ss_hot_bcs | outp_min | 1.206 to 1.354 | | | no row |
+| osc | ss_hot_bcs | start_pct | 111.9 to 147.9 | osc_start | at least 90 % | met |
+| osc | ss_hot_bcs | swing_v | 0.4839 to 0.7389 | osc_swing | at least 0.76 V | missed |
+| osc | ss_hot_bcs | tail_margin_v | 0.1852 to 0.2083 | osc_tail_margin | at least 0.05 V | met |
+| osc | ss_hot_bcs | tail_vdsat_v | 0.1672 | | | no row |
+| osc | ss_hot_bcs | tn_min | 0.3538 to 0.3755 | | | no row |
+| osc | ss_hot_bcs | tp_min | 0.3524 to 0.3754 | | | no row |
+| osc | ss_hot_bcs | well_low | 0.1172 to 0.546 | | | no row |
+| osc | ss_hot_bcs | well_min_v | 0.1172 to 0.546 | well_min | at least -0.2 V | met |
+| osc | ff_cold_wcs | amp_start | 1.199 to 1.266 | | | no row |
+| osc | ff_cold_wcs | amp_steady | 0.8167 to 0.9139 | | | no row |
+| osc | ff_cold_wcs | amp_v | 1.199 to 1.266 | | | no row |
+| osc | ff_cold_wcs | outp_max | 2.347 to 2.402 | | | no row |
+| osc | ff_cold_wcs | outp_min | 1.35 to 1.491 | | | no row |
+| osc | ff_cold_wcs | start_pct | 138.4 to 147.1 | osc_start | at least 90 % | met |
+| osc | ff_cold_wcs | swing_v | 0.8563 to 1.051 | osc_swing | at least 0.76 V | met |
+| osc | ff_cold_wcs | tail_margin_v | 0.3682 to 0.5848 | osc_tail_margin | at least 0.05 V | met |
+| osc | ff_cold_wcs | tail_vdsat_v | 0.1338 | | | no row |
+| osc | ff_cold_wcs | tn_min | 0.5089 to 0.7186 | | | no row |
+| osc | ff_cold_wcs | tp_min | 0.502 to 0.7187 | | | no row |
+| osc | ff_cold_wcs | well_low | -0.04855 to 0.4851 | | | no row |
+| osc | ff_cold_wcs | well_min_v | -0.04855 to 0.4851 | well_min | at least -0.2 V | met |
 
-10 rows missed, not printed or not run.
+19 rows missed, not printed or not run.
