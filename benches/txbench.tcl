@@ -28,6 +28,23 @@ proc txbench::ctrl_parameter {name} {
     return $value
 }
 
+# target count of cal_ctrl for a gain code, in half counts, from its TARGETS2
+# list (code 7 first)
+proc txbench::target2 {gain} {
+    variable root
+    set channel [open [file join $root rtl cal_ctrl.sv]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {parameter\s+logic\s*\[79:0\]\s*TARGETS2\s*=\s*\{([^\}]*)\}} $text -> list]} {
+        error "cal_ctrl.sv has no parameter TARGETS2"
+    }
+    set targets [regexp -all -inline {10'd(\d+)} $list]
+    if {[llength $targets] != 16} {
+        error "TARGETS2 of cal_ctrl.sv does not hold eight targets"
+    }
+    return [lindex $targets [expr {2 * (7 - $gain) + 1}]]
+}
+
 proc txbench::bits {value width} {
     set levels {}
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
@@ -173,14 +190,14 @@ proc txbench::strobe {node time} {
 }
 
 # oscillator frequency that the controller aims at, from its target count
-proc txbench::target_mhz {} {
+proc txbench::target_mhz {{gain 7}} {
     variable window
-    return [expr {[ctrl_parameter TARGET2] / 2.0 / $window / 1e6}]
+    return [expr {[target2 $gain] / 2.0 / $window / 1e6}]
 }
 
 # band split of cal_ctrl between bands b and b + 1, in half counts
-proc txbench::band_split2 {band} {
-    set target2 [ctrl_parameter TARGET2]
+proc txbench::band_split2 {band gain} {
+    set target2 [target2 $gain]
     set unit [ctrl_parameter BAND_UNIT_PERMILLE]
     set split $target2
     while {$split * $split * (1000 + $band * $unit) <=
@@ -193,7 +210,7 @@ proc txbench::band_split2 {band} {
 # the search of cal_ctrl, each window replaced by a short free-running run
 proc txbench::search {gain} {
     variable window
-    set target2 [ctrl_parameter TARGET2]
+    set target2 [target2 $gain]
     set trials {}
 
     # band, MSB first, each window at the highest band below the bit under trial
@@ -201,7 +218,7 @@ proc txbench::search {gain} {
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         set trial [expr {$band + (1 << $bit) - 1}]
         set count2 [expr {2 * round([oscillator_mhz $trial 16 $gain] * 1e6 * $window)}]
-        if {$count2 > [band_split2 $trial]} {
+        if {$count2 > [band_split2 $trial $gain]} {
             set band [expr {$band | (1 << $bit)}]
         }
     }

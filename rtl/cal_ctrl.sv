@@ -1,12 +1,19 @@
 `timescale 1ns/1ps
 
 module cal_ctrl #(
-    parameter int TARGET2 = 358,
+    // Target window count in half counts for each gain code, code 0 in the
+    // lowest ten bits. The pulse centre sits 9.7 % lower at gain code 0 and
+    // 2.3 % lower at code 1 than at code 7 for the same oscillator (pulse notes,
+    // centre by gain code at tt), so each code aims its own count; code 7's 358
+    // puts the pulse at 742 to 746 MHz at tt.
+    parameter logic [79:0] TARGETS2 = {10'd358, 10'd359, 10'd359, 10'd361,
+                                       10'd359, 10'd363, 10'd366, 10'd396},
     parameter int BAND_UNIT_PERMILLE = 27
 ) (
     input  logic       REFCLK,
     input  logic       RST_N,
     input  logic [3:0] Q,
+    input  logic [2:0] GAIN,     // held while CAL_DONE is low; a new code needs a new calibration
     output logic [3:0] BAND,
     output logic [4:0] CODE,
     output logic       CAL_RUN,
@@ -60,43 +67,36 @@ module cal_ctrl #(
     // Band b holds b units of BAND_UNIT_PERMILLE of the base capacitance, so
     // f(b) / f(b + 1) = (1000 + (b + 1) u) / (1000 + b u). The split between
     // bands b and b + 1 is the target times the square root of that ratio, in
-    // half counts, rounded up.
-    function automatic int band_split2(input int band);
+    // half counts, rounded up. The table is built at elaboration, one column
+    // for each gain code; band 15 has no upper neighbour and is never a trial.
+    function automatic int band_split2(input int target2, input int band);
         int split;
-        split = TARGET2;
+        split = target2;
         while (split * split * (1000 + band * BAND_UNIT_PERMILLE) <=
-               TARGET2 * TARGET2 * (1000 + (band + 1) * BAND_UNIT_PERMILLE))
+               target2 * target2 * (1000 + (band + 1) * BAND_UNIT_PERMILLE))
             split++;
         return split;
     endfunction
 
+    logic [9:0] target2;
     logic [9:0] split2;
+    logic [9:0] splits2 [0:7][0:14];
 
-    always_comb
-        case (BAND)
-            4'd0:  split2 = 10'(band_split2(0));
-            4'd1:  split2 = 10'(band_split2(1));
-            4'd2:  split2 = 10'(band_split2(2));
-            4'd3:  split2 = 10'(band_split2(3));
-            4'd4:  split2 = 10'(band_split2(4));
-            4'd5:  split2 = 10'(band_split2(5));
-            4'd6:  split2 = 10'(band_split2(6));
-            4'd7:  split2 = 10'(band_split2(7));
-            4'd8:  split2 = 10'(band_split2(8));
-            4'd9:  split2 = 10'(band_split2(9));
-            4'd10: split2 = 10'(band_split2(10));
-            4'd11: split2 = 10'(band_split2(11));
-            4'd12: split2 = 10'(band_split2(12));
-            4'd13: split2 = 10'(band_split2(13));
-            default: split2 = 10'(band_split2(14));
-        endcase
+    for (genvar g = 0; g < 8; g++) begin : g_gain
+        for (genvar b = 0; b < 15; b++) begin : g_band
+            assign splits2[g][b] = 10'(band_split2(int'(TARGETS2[g * 10 +: 10]), b));
+        end
+    end
+
+    assign target2 = TARGETS2[GAIN * 10 +: 10];
+    assign split2 = splits2[GAIN][(BAND == 4'd15) ? 4'd14 : BAND];
 
     assign count2 = {q3_falls, Q, 1'b0};
     assign above_split = count2 > split2;
-    assign at_or_below = count2 <= 10'(TARGET2);
+    assign at_or_below = count2 <= target2;
 
-    assign diff_now = {1'b0, count2} - 11'(TARGET2);
-    assign diff_stored = {1'b0, stored, 1'b0} - 11'(TARGET2);
+    assign diff_now = {1'b0, count2} - {1'b0, target2};
+    assign diff_stored = {1'b0, stored, 1'b0} - {1'b0, target2};
     assign dist_now = diff_now[10] ? 10'(-diff_now) : diff_now[9:0];
     assign dist_stored = diff_stored[10] ? 10'(-diff_stored) : diff_stored[9:0];
 

@@ -7,12 +7,12 @@
 xtx AVDD DVDD VSS IBIAS DIN POL GAIN2 GAIN1 GAIN0 BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0
 + CAL_RUN DIV_RST CAL_DONE Q3 Q2 Q1 Q0 ANTP ANTN hinpulse_tx
 
-* controller inputs
-ain [REFCLK RST_N Q3 Q2 Q1 Q0] [refclk_d rst_n_d q3_d q2_d q1_d q0_d] ctrl_in
+* controller inputs, in the order of cal_ctrl's ports (REFCLK, RST_N, Q, GAIN)
+ain [REFCLK RST_N Q3 Q2 Q1 Q0 GAIN2 GAIN1 GAIN0] [refclk_d rst_n_d q3_d q2_d q1_d q0_d gain2_d gain1_d gain0_d] ctrl_in
 .model ctrl_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 
 * controller
-actrl [refclk_d rst_n_d q3_d q2_d q1_d q0_d]
+actrl [refclk_d rst_n_d q3_d q2_d q1_d q0_d gain2_d gain1_d gain0_d]
 + [band3_d band2_d band1_d band0_d code4_d code3_d code2_d code1_d code0_d cal_run_d div_rst_d tx_en_d cal_done_d] cal_ctrl_rtl
 .model cal_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/cal_ctrl.vvp"]
 

@@ -5,18 +5,16 @@ module cal_ctrl_tb;
     localparam real REF_PERIOD = 62.5;
     localparam real COUNT_MHZ = 4.0;
 
-    // the target and the band unit are the controller's own constants
-    real TARGET_MHZ;
+    // the targets and the band unit are the controller's own constants; the
+    // target follows the gain code under test
     real DESIGN_UNIT;
-    initial begin
-        TARGET_MHZ = COUNT_MHZ * dut.TARGET2 / 2.0;
-        DESIGN_UNIT = dut.BAND_UNIT_PERMILLE / 1000.0;
-    end
+    initial DESIGN_UNIT = dut.BAND_UNIT_PERMILLE / 1000.0;
     localparam real EPS = 1.0e-3;
 
     logic       REFCLK = 1'b0;
     logic       RST_N = 1'b0;
     logic [3:0] Q;
+    logic [2:0] GAIN = 3'd7;
     logic [3:0] BAND;
     logic [4:0] CODE;
     logic       CAL_RUN;
@@ -25,7 +23,7 @@ module cal_ctrl_tb;
     logic       CAL_DONE;
 
     cal_ctrl dut (
-        .REFCLK(REFCLK), .RST_N(RST_N), .Q(Q), .BAND(BAND), .CODE(CODE),
+        .REFCLK(REFCLK), .RST_N(RST_N), .Q(Q), .GAIN(GAIN), .BAND(BAND), .CODE(CODE),
         .CAL_RUN(CAL_RUN), .DIV_RST(DIV_RST), .TX_EN(TX_EN), .CAL_DONE(CAL_DONE)
     );
 
@@ -52,6 +50,14 @@ module cal_ctrl_tb;
     real t_setting = -1.0e9;
     real t_done = -1.0e9;
     real f0_list[5] = '{450.0, 520.0, 1150.0, 1250.0, 1400.0};
+
+    function automatic int target2();
+        return int'(dut.TARGETS2[GAIN * 10 +: 10]);
+    endfunction
+
+    function automatic real target_mhz();
+        return COUNT_MHZ * target2() / 2.0;
+    endfunction
 
     task automatic fail(input string what);
         failures++;
@@ -123,7 +129,7 @@ module cal_ctrl_tb;
         nearest_band = 0;
         best = 1.0e9;
         for (int b = 0; b < 16; b++) begin
-            d = $ln(model.freq_mhz(b, 16) / TARGET_MHZ);
+            d = $ln(model.freq_mhz(b, 16) / target_mhz());
             if (d < 0) d = -d;
             if (d < best) begin
                 best = d;
@@ -134,13 +140,13 @@ module cal_ctrl_tb;
 
     function automatic real band_distance(input int b);
         real d;
-        d = $ln(model.freq_mhz(b, 16) / TARGET_MHZ);
+        d = $ln(model.freq_mhz(b, 16) / target_mhz());
         return d < 0 ? -d : d;
     endfunction
 
     function automatic real code_distance(input int b, input int c);
         real d;
-        d = model.freq_mhz(b, c) - TARGET_MHZ;
+        d = model.freq_mhz(b, c) - target_mhz();
         return d < 0 ? -d : d;
     endfunction
 
@@ -173,7 +179,7 @@ module cal_ctrl_tb;
                          $ln((1.0 + (b_best + 1) * DESIGN_UNIT) / (1.0 + b_best * DESIGN_UNIT));
         if (band_tolerance < 0)
             band_tolerance = -band_tolerance;
-        band_tolerance += 2.0 * $ln(1.0 + 2.0 / dut.TARGET2);
+        band_tolerance += 2.0 * $ln(1.0 + 2.0 / target2());
         if (b != b_best && !((b - b_best == 1 || b_best - b == 1) &&
                              band_distance(b) - band_distance(b_best) <= band_tolerance))
             fail($sformatf("band %0d, nearest is %0d", b, b_best));
@@ -188,16 +194,16 @@ module cal_ctrl_tb;
 
         // clamps
         // clamps, to the end code or a code that counts the same within one count
-        if (model.freq_mhz(b, 31) < TARGET_MHZ) begin
+        if (model.freq_mhz(b, 31) < target_mhz()) begin
             clamp_high_cases++;
             if (code_distance(b, c) - code_distance(b, 31) > COUNT_MHZ)
                 fail("no clamp at code 31");
-        end else if (model.freq_mhz(b, 0) > TARGET_MHZ) begin
+        end else if (model.freq_mhz(b, 0) > target_mhz()) begin
             clamp_low_cases++;
             if (code_distance(b, c) - code_distance(b, 0) > COUNT_MHZ)
                 fail("no clamp at code 0");
         end else begin
-            error_pct = 100.0 * code_distance(b, c) / TARGET_MHZ;
+            error_pct = 100.0 * code_distance(b, c) / target_mhz();
             if (error_pct > worst_error_pct)
                 worst_error_pct = error_pct;
         end
@@ -283,7 +289,7 @@ module cal_ctrl_tb;
 
     initial begin
         // reset held from time zero
-        model.f0_mhz = 1.38 * TARGET_MHZ;
+        model.f0_mhz = 1.38 * target_mhz();
         model.band_unit = DESIGN_UNIT;
         #(REF_PERIOD);
         unknown_outputs += unknown_bits();
@@ -296,7 +302,7 @@ module cal_ctrl_tb;
         $display("reset at time zero: %0d unknown output bits so far", unknown_outputs);
 
         // reset in each phase
-        model.f0_mhz = 1.23 * TARGET_MHZ;
+        model.f0_mhz = 1.23 * target_mhz();
         model.band_unit = 0.93 * DESIGN_UNIT;
         restart();
         wait (windows == 3 && CAL_RUN === 1'b1);
@@ -322,7 +328,15 @@ module cal_ctrl_tb;
         // sweep of the untrimmed band-0 frequency and the band unit
         for (int r = 0; r < 5; r++)
             for (int i = 0; i < 100; i++)
-                run_case(TARGET_MHZ * (0.95 + 0.41 * i / 99.0), DESIGN_UNIT * (0.84 + 0.08 * r));
+                run_case(target_mhz() * (0.95 + 0.41 * i / 99.0), DESIGN_UNIT * (0.84 + 0.08 * r));
+
+        // the other gain codes, each against its own target
+        for (int g = 0; g < 7; g++) begin
+            GAIN = 3'(g);
+            for (int i = 0; i < 20; i++)
+                run_case(target_mhz() * (0.95 + 0.41 * i / 19.0), DESIGN_UNIT * (0.84 + 0.08 * (i % 5)));
+        end
+        GAIN = 3'd7;
 
         // out of reach at both ends
         foreach (f0_list[i])
