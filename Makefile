@@ -33,10 +33,11 @@ run: deps all
 	tclsh doc/plot_pulse.tcl build/signoff/hinpulse.sim.system/spec/system/tt/antenna.txt \
 	  14.499u 14.53u doc/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
 
-# review runs too long for CI, at tt
+# review runs too long for CI, at tt; review_tail reads the tail switches'
+# currents by device name, which only the schematic of osc_core keeps
 review: all
 	signoff sim review/review.toml review_window --corner tt
-	signoff sim review/review.toml review_tail --corner tt
+	signoff sim review/review.toml review_tail --corner tt --schematic
 
 signoff: all
 	signoff run signoff/hinpulse.toml

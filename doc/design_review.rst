@@ -115,8 +115,8 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - E4
      - The offset between a calibration window and a pulse may depend on the gain code.
      - serious
-     - Not built. The offset between the window and the pulse depends more on the corner than on the gain code. A run of one pulse with its strobes saved (design notes, pulse centre) shows why: the antenna network does not move the centre (its series branch and the driver's whole output give the same figure), but the driver's mirrors turn on 0.7 to 1.0 ns after OSC_EN and pass more or less of the oscillator's long injected first lobe by corner. At tt the centre at gain codes 0 and 1 lies 9.7 % and 2.3 % below code 7, and codes 2 to 7 lie within 1.4 %. cal_ctrl keeps one target count. Open.
-     - gain (fc_mhz at gain code 7 beside fc0_mhz at code 0, same band and code, every corner); trim (osc_mhz beside fc_mhz)
+     - Built in part. cal_ctrl reads GAIN and keeps a target count for each code (TARGETS2). make review gives the oscillator in a pulse 2.5 to 3.0 % below a window at tt, 1.2 % at ss_hot and 4.0 to 4.2 % at ff_cold, moving at most 0.4 % between gain codes 0 and 7; the antenna-current centre moves more (codes 0 and 1 lie 9.7 % and 2.3 % below code 7 at tt), because the driver's mirrors turn on 0.7 to 1.0 ns after OSC_EN and pass more or less of the oscillator's long injected first lobe (design notes, pulse centre). Codes 1 to 6 aim their ratio at tt; code 0 keeps code 7's count, since aimed higher its centre fell to 586 MHz (cal_ctrl notes). Open at code 0 and at the corners other than tt.
+     - make review (review_window at tt, ss_hot and ff_cold, gain codes 0 and 7); gain (fc0_mhz after a search at code 0, every corner); trim (osc_mhz beside fc_mhz); ctrl (calibrations at every gain code)
    * - E5
      - Slicing only the mirrors leaves the pair's drain capacitance on the diode node, so the code-0 pole stays near 0.76 of the top-gain pole.
      - minor

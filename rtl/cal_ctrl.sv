@@ -2,12 +2,14 @@
 
 module cal_ctrl #(
     // Target window count in half counts for each gain code, code 0 in the
-    // lowest ten bits. The pulse centre sits 9.7 % lower at gain code 0 and
-    // 2.3 % lower at code 1 than at code 7 for the same oscillator (pulse notes,
-    // centre by gain code at tt), so each code aims its own count; code 7's 358
-    // puts the pulse at 742 to 746 MHz at tt.
+    // lowest ten bits. At tt the pulse centre sits 2.3 % lower at gain code 1
+    // and up to 1.4 % lower at codes 2 to 6 than at code 7 for the same
+    // oscillator (pulse notes, centre by gain code at tt), so those codes aim a
+    // count higher by that ratio; code 7's 358 puts the pulse at 742 to 746 MHz
+    // at tt. Code 0 keeps 358: its centre does not follow the count (aimed at
+    // 396, the search found band 1 and code 18 and the centre fell to 586 MHz).
     parameter logic [79:0] TARGETS2 = {10'd358, 10'd359, 10'd359, 10'd361,
-                                       10'd359, 10'd363, 10'd366, 10'd396},
+                                       10'd359, 10'd363, 10'd366, 10'd358},
     parameter int BAND_UNIT_PERMILLE = 27
 ) (
     input  logic       REFCLK,

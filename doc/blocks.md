@@ -44,7 +44,7 @@ The bit is (DIN and TX_EN) or CAL or CNT_EN. CNT_EN is one of its inputs so that
 
 | Pin | Meaning |
 |---|---|
-| GAIN[2:0] | driver tail units: one always-on unit plus 1, 2 and 4 switched units, so the tail is 1 + GAIN |
+| GAIN[2:0] | driver tail units: one always-on unit plus 1, 2 and 4 switched units, so the tail is 1 + GAIN. cal_ctrl reads it too and aims the target count of that code, so GAIN is held while CAL_DONE is low, and a new code needs a new calibration (reset) |
 | BAND[3:0] | band capacitance added to the timing capacitor, BAND binary units of about 2.7 %; frequency falls as BAND rises |
 | CODE[4:0] | tune code; VTUNE and the frequency rise with CODE |
 | CAL_RUN | high for one calibration window of four REFCLK cycles |

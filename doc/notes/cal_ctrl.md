@@ -11,3 +11,14 @@ The band split is a fixed count (187.5 times the square root of 1.12), so at a b
 ## Sixteen bands
 
 With sixteen bands a fixed split no longer fits, because the ratio between neighbouring bands falls from the first to the last. Each band window now compares with its own split, the smallest count whose square exceeds TARGET2 squared times the ratio of band b + 1 to band b, computed from BAND_UNIT_PERMILLE by a constant function and selected by the band under trial. The band search takes four windows (start at band 7, then each bit from the top), the code search five and the neighbour compare one, ten in all. The unit is read from the bands bench (unit_permille) and was 20 per mille with 3.8 um units. With the present 4.4 um units the bands bench gives 25.9 at tt and 23.9 to 28.2 over the corners, and the controller uses 27. The testbench sweeps the band unit over 0.84 to 1.16 times its design value.
+
+## One target count for every gain code
+
+At tt the pulse centre at gain codes 0 and 1 lies 9.7 % and 2.3 % below code 7 for the same oscillator (pulse notes, centre by gain code), over the 0.5 % that the design review (E4) allows one count. cal_ctrl now reads GAIN and keeps a target for each code (TARGETS2, in half counts), with the band splits of the selected target in a table built at elaboration. The ctrl bench adds twenty calibrations at each of codes 0 to 6 against their own targets (670 in all, no failure).
+
+| Attempt | Targets, codes 0 to 7 | Result | Run |
+|---|---|---|---|
+| 1 | 396, 366, 363, 359, 361, 359, 359, 358: each 358 times the centre at code 7 over the centre at that code | the search at code 0 found band 1 and code 18, and the centre fell from 672 to 586 MHz (bandwidth 1032 MHz): at code 0 the centre does not follow the count | gain bench, tt, schematic with the extracted core |
+| 2 | 358, 366, 363, 359, 361, 359, 359, 358: code 0 back to code 7's count | codes 1 to 6 aim their ratio; code 0 stays at 672 MHz at tt | ctrl bench; gain bench at tt |
+
+At code 0 the single always-on unit passes a pulse whose -10 dB band runs from about 70 MHz up, so its midpoint moves with the low edge rather than with the oscillator. The rows measure codes 7 (centre_freq) and 0 (low_gain_centre) only, so the targets of codes 1 to 6 rest on the centre-by-code table at tt and are not checked by a row after the trim. None of this holds the other corners, where the centre moves against the counted frequency by more than the gain codes differ (pulse notes).
