@@ -19,6 +19,6 @@ At tt the pulse centre at gain codes 0 and 1 lies 9.7 % and 2.3 % below code 7 f
 | Attempt | Targets, codes 0 to 7 | Result | Run |
 |---|---|---|---|
 | 1 | 396, 366, 363, 359, 361, 359, 359, 358: each 358 times the centre at code 7 over the centre at that code | the search at code 0 found band 1 and code 18, and the centre fell from 672 to 586 MHz (bandwidth 1032 MHz): at code 0 the centre does not follow the count | gain bench, tt, schematic with the extracted core |
-| 2 | 358, 366, 363, 359, 361, 359, 359, 358: code 0 back to code 7's count | codes 1 to 6 aim their ratio; code 0 stays at 672 MHz at tt | ctrl bench; gain bench at tt |
+| 2 | 358, 366, 363, 359, 361, 359, 359, 358: code 0 back to code 7's count | codes 1 to 6 aim their ratio; the search at code 0 found band 5 and code 24, and its centre is 668 MHz at tt | ctrl bench; gain bench at tt, schematic with the extracted core |
 
 At code 0 the single always-on unit passes a pulse whose -10 dB band runs from about 70 MHz up, so its midpoint moves with the low edge rather than with the oscillator. The rows measure codes 7 (centre_freq) and 0 (low_gain_centre) only, so the targets of codes 1 to 6 rest on the centre-by-code table at tt and are not checked by a row after the trim. None of this holds the other corners, where the centre moves against the counted frequency by more than the gain codes differ (pulse notes).
