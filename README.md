@@ -41,7 +41,7 @@ Figures from `signoff sim` runs of this tree, one bench at one corner each, with
 | current 5 ns after the bit, share of the peak (5 %) | 1.85 % | 0.54 % | 0.08 % | 1.69 % |
 | gain span over 8 codes (12 dB) | 17.4 dB | 18.6 dB | 19.3 dB | 18.6 dB |
 | smallest gain step (0 dB) | 1.10 dB | 0.98 dB | 0.96 dB | 1.21 dB |
-| centre at gain code 0 (720 to 780 MHz) | 668 MHz (search at code 0: band 5, code 24) | 812 MHz | 844 MHz | 628 MHz |
+| centre at gain code 0, after a search at code 0 (720 to 780 MHz) | 668 MHz (band 5, code 24) | 811 MHz (1, 9) | 842 MHz (1, 21) | 621 MHz (11, 14) |
 | correlation of the two polarities, 10 mismatch samples (-0.9) | -0.985 at worst | -0.940 at worst | -0.991 at worst | -0.995 at worst |
 | average power, 1 MHz PRF, top gain (300 uW) | 178 uW | 148 uW | 133 uW | 243 uW |
 | oscillator tail margin over Vdsat, osc bench (50 mV) | 0.32 V | 0.26 V | 0.12 V | 0.50 V |
@@ -49,7 +49,7 @@ Figures from `signoff sim` runs of this tree, one bench at one corner each, with
 | lowest well voltage in a pulse, osc bench (-0.2 V) | 0.11 V | 0.16 V | 0.07 V | 0.01 V |
 | fine span f(31)/f(0), smallest band, bands bench (1.20) | 1.030 | 1.023 | 1.024 | 1.037 |
 
-The oscillator now starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The centre frequency is met at tt only. The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency at the slow corners and below it at ff_cold, by up to 21 %, so one target count cannot serve every corner (design notes, pulse centre). cal_ctrl reads GAIN and keeps a target count for each gain code (design review E4); the centre at gain code 0 does not follow its count, so that code keeps the count of code 7, and the ss_cold, ss_hot and ff_cold figures at code 0 come from runs before the gain bench searched at code 0 (at the band and code found for code 7). A pulse run with its strobes saved traces this to the driver, whose mirrors turn on 0.7 to 1.0 ns after the oscillator and so pass more or less of its long injected first lobe by corner; what-if runs with behavioural stand-ins in an experiment copy point to a driver that is on before the oscillator starts and a smaller injection, which is not built yet. The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits; its figures at tt, ss_cold and ff_cold are from a CI run of commit 9300b72 and at ss_hot from one of commit 1cd0248, which differ from this tree only in the bench's starting values for the operating point. Those runs took 2980 s at tt, 2558 s at ss_cold, 2120 s at ss_hot and 3411 s at ff_cold of ngspice analysis time on one thread each, with the corners running side by side among the other benches.
+The oscillator now starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The centre frequency is met at tt only. The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency at the slow corners and below it at ff_cold, by up to 21 %, so one target count cannot serve every corner (design notes, pulse centre). cal_ctrl reads GAIN and keeps a target count for each gain code (design review E4); the centre at gain code 0 does not follow its count, so that code keeps the count of code 7. A pulse run with its strobes saved traces this to the driver, whose mirrors turn on 0.7 to 1.0 ns after the oscillator and so pass more or less of its long injected first lobe by corner; what-if runs with behavioural stand-ins in an experiment copy point to a driver that is on before the oscillator starts and a smaller injection, which is not built yet. The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits; its figures at tt, ss_cold and ff_cold are from a CI run of commit 9300b72 and at ss_hot from one of commit 1cd0248, which differ from this tree only in the bench's starting values for the operating point. Those runs took 2980 s at tt, 2558 s at ss_cold, 2120 s at ss_hot and 3411 s at ff_cold of ngspice analysis time on one thread each, with the corners running side by side among the other benches.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
