@@ -46,7 +46,7 @@ xosc osc_en hold eq inj_p inj_n well_hold band3 band3 band3 band3 vtune vbn_osc 
 
 * starting values for the bias lines and the idle core, without which the
 * operating point does not converge at ss_cold when the string draws more
-* current than drawn (the same lines as in the osc bench)
+* current than drawn (the bias and output values of the osc bench)
 .nodeset v(ibias)=0.8 v(vbn_osc)=0.8 v(vbn_drv)=0.8 v(vbn_dly)=0.8 v(vbn_lim)=0.8 v(outp)={vdd} v(outn)={vdd}
 
 .control

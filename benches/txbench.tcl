@@ -16,13 +16,20 @@ proc txbench::env {name} {
     return $::env($name)
 }
 
-# controller constants, read from the RTL so the search follows the design
-proc txbench::ctrl_parameter {name} {
+# cal_ctrl's source, read once, so the search follows the design's constants
+proc txbench::ctrl_text {} {
+    variable ctrl_text
     variable root
-    set channel [open [file join $root rtl cal_ctrl.sv]]
-    set text [read $channel]
-    close $channel
-    if {![regexp "parameter\\s+int\\s+$name\\s*=\\s*(\\d+)" $text -> value]} {
+    if {![info exists ctrl_text]} {
+        set channel [open [file join $root rtl cal_ctrl.sv]]
+        set ctrl_text [read $channel]
+        close $channel
+    }
+    return $ctrl_text
+}
+
+proc txbench::ctrl_parameter {name} {
+    if {![regexp "parameter\\s+int\\s+$name\\s*=\\s*(\\d+)" [ctrl_text] -> value]} {
         error "cal_ctrl.sv has no parameter $name"
     }
     return $value
@@ -31,11 +38,7 @@ proc txbench::ctrl_parameter {name} {
 # target count of cal_ctrl for a gain code, in half counts, from its TARGETS2
 # list (code 7 first)
 proc txbench::target2 {gain} {
-    variable root
-    set channel [open [file join $root rtl cal_ctrl.sv]]
-    set text [read $channel]
-    close $channel
-    if {![regexp {parameter\s+logic\s*\[79:0\]\s*TARGETS2\s*=\s*\{([^\}]*)\}} $text -> list]} {
+    if {![regexp {parameter\s+logic\s*\[79:0\]\s*TARGETS2\s*=\s*\{([^\}]*)\}} [ctrl_text] -> list]} {
         error "cal_ctrl.sv has no parameter TARGETS2"
     }
     set targets [regexp -all -inline {10'd(\d+)} $list]
