@@ -36,7 +36,7 @@ The same deck, with behavioural stand-ins in an experiment copy of hinpulse_tx (
 | 2 | injection cut off as OSC_EN rises, so the first lobe is not held | 808 | 891 | 1.10 | 2.61 |
 | 3 | both | 555 | 561 | 1.01 | 3.56 |
 
-Run 3 removes the corner spread, but the driver then passes the injected step before OSC_EN, a baseband lobe that puts the lower -10 dB point near 80 MHz and the centre at 0.77 of the oscillator frequency. The lead for the product is run 3 with a smaller injection, one that only seeds the polarity, so that the antenna carries the oscillator's own cycles from a driver that is already on; the polarity row (ten samples at every corner) then bounds how small the seed can be. None of this is built yet: centre_freq, selfcal and peak_current stay on the pending list, with these runs recorded as analysis rather than as attempts on the product.
+Run 3 removes the corner spread, but the driver then passes the injected step before OSC_EN, a baseband lobe that puts the lower -10 dB point near 80 MHz and the centre at 0.77 of the oscillator frequency. The next step for the product is run 3 with a smaller injection, one that only seeds the polarity, so that the antenna carries the oscillator's own cycles from a driver that is already on; the polarity row (ten samples at every corner) then bounds how small the seed can be. None of this is built yet: centre_freq, selfcal and peak_current stay on the pending list, with these runs recorded as analysis rather than as attempts on the product.
 
 ## Centre by gain code at tt
 
