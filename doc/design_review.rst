@@ -25,7 +25,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R3
      - The driver pair was off and the limiter on in calibration, the reverse in a pulse, so the pulse ran 2 to 12 % below the count.
      - serious
-     - LOAD keeps the pair and its tail on with the outputs off; the limiter input is biased whenever the oscillator runs. In a pulse at tt the oscillator's own cycles run a few percent slower than in a window, but the antenna current of a 2.5 ns pulse is centred above the window frequency, by an amount that grows where the driver is slow (E4). The controller's target count is trimmed by the offset at tt (TARGET2 in cal_ctrl). Open.
+     - LOAD keeps the pair and its tail on with the outputs off; the limiter input is biased whenever the oscillator runs. The antenna current of a 2.5 ns pulse is centred above the window frequency, by an amount that followed the driver's turn-on against the oscillator's long injected first lobe. The driver is now enabled ahead of the oscillator, the injection ends as OSC_EN rises and a stronger pre-drop gives the first lobe about its running length (design notes, pulse centre, eight attempts), and the controller's count (TARGETS2 in cal_ctrl) puts the centre at 723 to 776 MHz at all four corners (trim bench, extracted core). The oscillator in a pulse still runs 0.65 % above a window at tt, 5.5 % at ss_hot and 1.0 % below at ff_cold (make review), against 0.8 %. Open for that row.
      - make review (review_window, row window_against_pulse, open); trim (osc_mhz beside fc_mhz); bench limiter (row limiter_load); bench driver (row driver_load)
    * - R4
      - A 20 mV kick on VBN_OSC makes a 2.5 ns pulse run at a lower tail current than a 250 ns window.
@@ -115,7 +115,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - E4
      - The offset between a calibration window and a pulse may depend on the gain code.
      - serious
-     - Built in part. cal_ctrl reads GAIN and keeps a target count for each code (TARGETS2). make review gives the oscillator in a pulse 2.5 to 3.0 % below a window at tt, 1.2 % at ss_hot and 4.0 to 4.2 % at ff_cold, moving at most 0.4 % between gain codes 0 and 7; the antenna-current centre moves more (codes 0 and 1 lie 9.7 % and 2.3 % below code 7 at tt), because the driver's mirrors turn on 0.7 to 1.0 ns after OSC_EN and pass more or less of the oscillator's long injected first lobe (design notes, pulse centre). Codes 1 to 6 aim their ratio at tt; code 0 keeps code 7's count, since aimed higher its centre fell to 586 MHz (cal_ctrl notes). Open at code 0 and at the corners other than tt.
+     - Built. cal_ctrl reads GAIN and keeps a target count for each code (TARGETS2). With the driver enabled ahead of the oscillator, codes 1 to 6 centre within 0.5 % of code 7 at tt and share its count, and code 0 aims a count 4 % higher (cal_ctrl notes). The gain bench's search at code 0 gives 766.6 MHz at tt, 730.0 at ss_hot and 741.7 at ff_cold, but 680.7 MHz at ss_cold, where its pulse carries a low lobe. make review gives the oscillator in a pulse against a window 0.23 and 0.65 % at tt, 4.4 and 5.5 % at ss_hot and -1.0 and -0.9 % at ff_cold for codes 0 and 7: it moves 1.2 % between codes at ss_hot. Open at ss_cold for code 0.
      - make review (review_window at tt, ss_hot and ff_cold, gain codes 0 and 7); gain (fc0_mhz after a search at code 0, every corner); trim (osc_mhz beside fc_mhz); ctrl (calibrations at every gain code)
    * - E5
      - Slicing only the mirrors leaves the pair's drain capacitance on the diode node, so the code-0 pole stays near 0.76 of the top-gain pole.

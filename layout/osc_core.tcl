@@ -12,8 +12,8 @@ set size {
     pullup        {w 4   l 0.45 nf 1}
     equaliser     {w 8   l 0.45 nf 2}
     inject_wide   {w 10  l 0.45 nf 1}
-    inject_narrow {w 8   l 0.45 nf 1}
-    clamp         {w 20  l 0.45 nf 2}
+    inject_narrow {w 40  l 0.45 nf 4}
+    clamp         {w 80  l 0.45 nf 8}
     band_cap      {w 4.4 l 4.4}
     band_switch   {w 8   l 0.45 nf 2}
     band_pullup   {w 1   l 0.45 nf 1}
@@ -24,8 +24,8 @@ set band_weights {1 2 4 8}
 set band_nodes shared
 
 # these are drawn with a fixed finger count, the others follow the table
-foreach {device fingers} {pullup 1 well_switch 1 inject_wide 1 inject_narrow 1 band_pullup 1 \
-        equaliser 2 band_switch 2 clamp 2} {
+foreach {device fingers} {pullup 1 well_switch 1 inject_wide 1 inject_narrow 4 band_pullup 1 \
+        equaliser 2 band_switch 2 clamp 8} {
     if {[dict get $size $device nf] != $fingers} {
         error "$device is drawn with $fingers finger(s), not [dict get $size $device nf]"
     }
@@ -333,18 +333,26 @@ set tail_bottom [expr {$tail_y - [row_half $tail_finger]}]
 # the diode clamps M30 and M31, placed between them and the trunks
 set wide [finger_of inject_wide]
 set narrow [finger_of inject_narrow]
+set narrow_nf [size_of inject_narrow nf]
+if {$narrow != $wide} {
+    error "the pre-drop fingers share the injection row, so they are as tall as the wide ones"
+}
 set inject_l [size_of inject_wide l]
 set inject_y [expr {$tail_bottom - [row_half $wide] + 0.36}]
 set clamp_finger [finger_of clamp]
-set clamp_half [expr {[size_of clamp nf] / 2.0 * [finger_pitch [size_of clamp l]] + 0.15}]
+set clamp_nf [size_of clamp nf]
+set clamp_half [expr {$clamp_nf / 2.0 * [finger_pitch [size_of clamp l]] + 0.15}]
+set narrow_half [expr {$narrow_nf / 2.0 * [finger_pitch $inject_l] + 0.15}]
+set wide_half [expr {0.5 * [finger_pitch $inject_l] + 0.15}]
 set clamp_x [expr {$trunk_source + $trunk_width / 2.0 + 0.6 + $clamp_half}]
-set inject_x [expr {$clamp_x + $clamp_half + 0.6 + 0.565}]
-mos inject_sp_p sg13_hv_nmos $narrow $inject_l 1 [expr {-$inject_x}] $inject_y
-mos inject_sp_n sg13_hv_nmos $wide $inject_l 1 [expr {-$inject_x - 1.6}] $inject_y
-mos inject_sn_n sg13_hv_nmos $narrow $inject_l 1 $inject_x $inject_y
-mos inject_sn_p sg13_hv_nmos $wide $inject_l 1 [expr {$inject_x + 1.6}] $inject_y
-mos clamp_p sg13_hv_nmos $clamp_finger [size_of clamp l] [size_of clamp nf] [expr {-$clamp_x}] $inject_y
-mos clamp_n sg13_hv_nmos $clamp_finger [size_of clamp l] [size_of clamp nf] $clamp_x $inject_y
+set inject_x [expr {$clamp_x + $clamp_half + 0.6 + $narrow_half}]
+set wide_x [expr {$inject_x + $narrow_half + 0.47 + $wide_half}]
+mos inject_sp_p sg13_hv_nmos $narrow $inject_l $narrow_nf [expr {-$inject_x}] $inject_y
+mos inject_sp_n sg13_hv_nmos $wide $inject_l 1 [expr {-$wide_x}] $inject_y
+mos inject_sn_n sg13_hv_nmos $narrow $inject_l $narrow_nf $inject_x $inject_y
+mos inject_sn_p sg13_hv_nmos $wide $inject_l 1 $wide_x $inject_y
+mos clamp_p sg13_hv_nmos $clamp_finger [size_of clamp l] $clamp_nf [expr {-$clamp_x}] $inject_y
+mos clamp_n sg13_hv_nmos $clamp_finger [size_of clamp l] $clamp_nf $clamp_x $inject_y
 set inject_drain [expr {$inject_y + 0.4}]
 set inject_vss [expr {$inject_y - 0.4}]
 set inject_clamp [expr {$inject_y - 1.2}]
@@ -354,22 +362,31 @@ lassign [tie_ring {inject_sp_n inject_sn_p} $inject_y $wide] inject_left inject_
 rail 2 $inject_drain [strip_x inject_sp_n 1] [expr {-$trunk_source}]
 rail 2 $inject_drain $trunk_source [strip_x inject_sn_p 0]
 rail 2 $inject_vss [expr {$inject_left + 0.18}] [expr {$inject_right - 0.18}]
-rail 2 $inject_clamp [strip_x inject_sp_p 0] [strip_x clamp_p 1]
-rail 2 $inject_clamp [strip_x clamp_n 1] [strip_x inject_sn_n 1]
+rail 2 $inject_clamp [strip_x inject_sp_p 0] [strip_x clamp_p [expr {$clamp_nf - 1}]]
+rail 2 $inject_clamp [strip_x clamp_n 1] [strip_x inject_sn_n [expr {$narrow_nf - 1}]]
 rail 2 $inject_rail(p) [gate_x inject_sp_p 0] [gate_x inject_sn_p 0]
 rail 2 $inject_rail(n) [gate_x inject_sp_n 0] [gate_x inject_sn_n 0]
+# single-finger devices: drain and source strips as named; the pre-drop devices
+# alternate, the SP side with its source (to the clamp) on the even strips and
+# the mirrored SN side on the odd ones
 foreach {name drain source source_y side} [list \
-        inject_sp_p 1 0 $inject_clamp 1 inject_sp_n 1 0 $inject_vss -1 \
-        inject_sn_n 0 1 $inject_clamp -1 inject_sn_p 0 1 $inject_vss 1] {
+        inject_sp_n 1 0 $inject_vss -1 inject_sn_p 0 1 $inject_vss 1] {
     strip_via $name $drain $inject_drain
     strip_via $name $source $source_y
     gate_via $name $side [gate_x $name 0] $inject_rail([expr {$side > 0 ? "p" : "n"}])
 }
-# diode clamps: the gate joins the centre strip on first metal, under both gate rails
+foreach {name parity side} {inject_sp_p 0 1 inject_sn_n 1 -1} {
+    for {set i 0} {$i <= $narrow_nf} {incr i} {
+        strip_via $name $i [expr {$i % 2 == $parity ? $inject_clamp : $inject_drain}]
+    }
+    gate_via $name $side [gate_x $name 0] $inject_rail([expr {$side > 0 ? "p" : "n"}])
+}
+# diode clamps: even strips to VSS, odd strips to the clamp node; the gate joins
+# the first odd strip on first metal, under both gate rails
 foreach name {clamp_p clamp_n} {
-    strip_via $name 0 $inject_vss
-    strip_via $name 2 $inject_vss
-    strip_via $name 1 $inject_clamp
+    for {set i 0} {$i <= $clamp_nf} {incr i} {
+        strip_via $name $i [expr {$i % 2 == 0 ? $inject_vss : $inject_clamp}]
+    }
     set x [strip_x $name 1]
     rect metal1 [expr {$x - 0.13}] [expr {$inject_y + $clamp_finger / 2.0 - 0.1}] \
         [expr {$x + 0.13}] [expr {$inject_y + $clamp_finger / 2.0 + 0.2}]

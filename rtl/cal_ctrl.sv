@@ -2,14 +2,14 @@
 
 module cal_ctrl #(
     // Target window count in half counts for each gain code, code 0 in the
-    // lowest ten bits. At tt the pulse centre sits 2.3 % lower at gain code 1
-    // and up to 1.4 % lower at codes 2 to 6 than at code 7 for the same
-    // oscillator (pulse notes, centre by gain code at tt), so those codes aim a
-    // count higher by that ratio; code 7's 358 puts the pulse at 742 to 746 MHz
-    // at tt. Code 0 keeps 358: its centre does not follow the count (aimed at
-    // 396, the search found band 1 and code 18 and the centre fell to 586 MHz).
-    parameter logic [79:0] TARGETS2 = {10'd358, 10'd359, 10'd359, 10'd361,
-                                       10'd359, 10'd363, 10'd366, 10'd358},
+    // lowest ten bits. With the driver enabled ahead of the oscillator, codes
+    // 1 to 6 centre within 0.5 % of code 7 for the same oscillator at tt, so
+    // they share its count. 353 (706 MHz in a window) sets the code-7 pulse
+    // between the lowest centre, at ff_cold, and the highest, at ss_cold
+    // (pulse notes). Code 0, the single always-on unit, centres about 4 %
+    // lower, so it aims a count higher by that ratio.
+    parameter logic [79:0] TARGETS2 = {10'd353, 10'd353, 10'd353, 10'd353,
+                                       10'd353, 10'd353, 10'd353, 10'd368},
     parameter int BAND_UNIT_PERMILLE = 27
 ) (
     input  logic       REFCLK,

@@ -243,44 +243,46 @@ T {load complement} 260 1350 0 0 0.2 0.2 {}
 T {enable of slice 1} 480 1350 0 0 0.2 0.2 {}
 T {enable of slice 2} 1000 1350 0 0 0.2 0.2 {}
 T {enable of slice 3} 1520 1350 0 0 0.2 0.2 {}
+T {each gate sized for its tail switches, so every slice} 480 1390 0 0 0.2 0.2 {}
+T {is on within 0.3 ns of drv_en at ss 70 c} 480 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 1040 0 0 {name=MA0pa l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 1040 0 0 {name=MA0pb l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 1170 0 0 {name=MA0na l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 1250 0 0 {name=MA0nb l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 1170 0 0 {name=MA0na l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 1250 0 0 {name=MA0nb l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 1210 0 1 {name=l100 sig_type=std_logic lab=ma0_x}
 C {lab_pin.sym} 560 1170 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1100 0 0 {name=l102 sig_type=std_logic lab=DRV_EN}
 C {lab_pin.sym} 660 1040 0 0 {name=l103 sig_type=std_logic lab=G0}
 C {lab_pin.sym} 520 1250 0 0 {name=l104 sig_type=std_logic lab=G0}
 C {lab_pin.sym} 750 1110 0 1 {name=l105 sig_type=std_logic lab=E0_N}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=MB0p l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=MB0p l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1250 0 0 {name=MB0n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 910 1140 0 1 {name=l106 sig_type=std_logic lab=E0}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 1040 0 0 {name=MA1pa l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1040 0 0 {name=MA1pb l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1170 0 0 {name=MA1na l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1250 0 0 {name=MA1nb l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 1040 0 0 {name=MA1pa l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1040 0 0 {name=MA1pb l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1170 0 0 {name=MA1na l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1250 0 0 {name=MA1nb l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1210 0 1 {name=l107 sig_type=std_logic lab=ma1_x}
 C {lab_pin.sym} 1080 1170 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 1100 0 0 {name=l109 sig_type=std_logic lab=DRV_EN}
 C {lab_pin.sym} 1180 1040 0 0 {name=l110 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 1040 1250 0 0 {name=l111 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 1270 1110 0 1 {name=l112 sig_type=std_logic lab=E1_N}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1040 0 0 {name=MB1p l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1250 0 0 {name=MB1n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1040 0 0 {name=MB1p l=0.4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1250 0 0 {name=MB1n l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1430 1140 0 1 {name=l113 sig_type=std_logic lab=E1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 1040 0 0 {name=MA2pa l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 1040 0 0 {name=MA2pb l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 1170 0 0 {name=MA2na l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 1250 0 0 {name=MA2nb l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 1040 0 0 {name=MA2pa l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 1040 0 0 {name=MA2pb l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 1170 0 0 {name=MA2na l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 1250 0 0 {name=MA2nb l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 1210 0 1 {name=l114 sig_type=std_logic lab=ma2_x}
 C {lab_pin.sym} 1600 1170 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 1100 0 0 {name=l116 sig_type=std_logic lab=DRV_EN}
 C {lab_pin.sym} 1700 1040 0 0 {name=l117 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1560 1250 0 0 {name=l118 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1790 1110 0 1 {name=l119 sig_type=std_logic lab=E2_N}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 1040 0 0 {name=MB2p l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 1250 0 0 {name=MB2n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 1040 0 0 {name=MB2p l=0.4u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 1250 0 0 {name=MB2n l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1950 1140 0 1 {name=l120 sig_type=std_logic lab=E2}
 C {lab_pin.sym} -40 980 0 0 {name=l121 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -40 1330 0 0 {name=l122 sig_type=std_logic lab=VSS}

@@ -69,19 +69,23 @@ C {lab_pin.sym} 880 130 0 1 {name=l65 sig_type=std_logic lab=INJ_P}
 C {lab_pin.sym} -10 130 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 810 130 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {injection to ground sets the first half-cycle} -300 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 160 0 0 {name=M24 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 160 0 1 {name=M25 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 160 0 0 {name=M24 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 160 0 1 {name=M25 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 160 0 0 {name=l71 sig_type=std_logic lab=INJ_P}
 C {lab_pin.sym} 1020 160 0 1 {name=l72 sig_type=std_logic lab=INJ_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 280 0 0 {name=M30 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 280 0 1 {name=M31 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 280 0 0 {name=M30 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 280 0 1 {name=M31 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 220 0 0 {name=l75 sig_type=std_logic lab=CLP}
 C {lab_pin.sym} 980 220 0 1 {name=l76 sig_type=std_logic lab=CLN}
 C {lab_pin.sym} -150 160 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -150 280 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 160 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 280 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {clamps stop the pre-drop of the other side near the running level} -420 340 0 0 0.2 0.2 {}
+T {clamps stop the other side's pre-drop} -760 340 0 0 0.2 0.2 {}
+T {near the running level; pre-drop 40 um} -760 360 0 0 0.2 0.2 {}
+T {and clamps 80 um reach it in the 0.3 ns} -760 380 0 0 0.2 0.2 {}
+T {between hold and osc_en, so the first} -760 400 0 0 0.2 0.2 {}
+T {lobe runs its normal length} -760 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 250 0 1 {name=M7 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 250 0 0 {name=M8 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 350 0 1 {name=M5 l=0.5u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}

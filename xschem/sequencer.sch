@@ -172,7 +172,7 @@ N 1890 200 1890 0 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 480 0 0 {name=MH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1880 480 1890 480 {}
 N 1890 480 1890 760 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 620 0 0 {name=MH3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 620 0 0 {name=MH3 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1880 620 1890 620 {}
 N 1890 620 1890 760 {}
 N 1880 170 1880 0 {}
@@ -183,13 +183,13 @@ N 1880 510 1880 590 {}
 C {lab_wire.sym} 1880 550 0 0 {name=l22 sig_type=std_logic lab=SOURCE3}
 N 1840 620 1820 620 {}
 C {lab_pin.sym} 1820 620 0 0 {name=l23 sig_type=std_logic lab=VBN_DLY}
-T {25 ua, about 1 ns with the nor} 1900 690 0 0 0.2 0.2 {}
+T {40 ua: delay3 ends hold and drv_en 1.1 to 1.6 ns after osc_en} 1900 690 0 0 0.2 0.2 {}
 N 1600 340 1840 340 {}
 N 1880 340 1940 340 {}
 C {lab_pin.sym} 1940 340 0 1 {name=l24 sig_type=std_logic lab=DELAY3}
-N -260 1000 2420 1000 {}
+N -260 1000 2900 1000 {}
 C {lab_pin.sym} -260 1000 0 0 {name=l25 sig_type=std_logic lab=AVDD}
-N -260 1760 2420 1760 {}
+N -260 1760 2900 1760 {}
 C {lab_pin.sym} -260 1760 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1080 0 0 {name=MF5 l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 1080 230 1080 {}
@@ -249,10 +249,10 @@ C {lab_pin.sym} 400 1470 0 0 {name=l35 sig_type=std_logic lab=CAL}
 N 660 1470 640 1470 {}
 C {lab_pin.sym} 640 1470 0 0 {name=l36 sig_type=std_logic lab=CNT_EN}
 T {fast copy of the bit gate, unstarved} 180 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=MF10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=MF10 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 860 1200 870 1200 {}
 N 870 1200 870 1000 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1480 0 0 {name=MF9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1480 0 0 {name=MF9 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 860 1480 870 1480 {}
 N 870 1480 870 1760 {}
 N 860 1170 860 1000 {}
@@ -262,13 +262,13 @@ N 820 1200 820 1480 {}
 T {hold, drive and injection start with the bit} 890 1540 0 0 0.2 0.2 {}
 N 220 1340 820 1340 {}
 C {lab_wire.sym} 720 1340 0 0 {name=l37 sig_type=std_logic lab=BITF_N}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 1140 0 0 {name=MH6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 1140 0 0 {name=MH6 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1180 1140 1190 1140 {}
 N 1190 1140 1190 1000 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 1260 0 0 {name=MH7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1180 1260 1190 1260 {}
 N 1190 1260 1190 1000 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 1480 0 0 {name=MH4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 1480 0 0 {name=MH4 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1180 1480 1190 1480 {}
 N 1190 1480 1190 1760 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1480 0 0 {name=MH5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -290,24 +290,24 @@ N 1140 1260 1110 1260 {}
 C {lab_pin.sym} 1110 1260 0 0 {name=l40 sig_type=std_logic lab=DELAY3}
 N 1380 1480 1360 1480 {}
 C {lab_pin.sym} 1360 1480 0 0 {name=l41 sig_type=std_logic lab=DELAY3}
-T {nor of bit and delay3} 1210 1060 0 0 0.2 0.2 {}
+T {nor of bit and delay3: wide on the fast bit, small on delay3} 1210 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1480 1600 0 0 {name=CH2 model=cparasitic C=3f spiceprefix=X}
 N 1480 1570 1480 1340 {}
 N 1480 1630 1480 1760 {}
-T {wire to three drivers} 1500 1680 0 0 0.2 0.2 {}
+T {wire to two drivers} 1500 1680 0 0 0.2 0.2 {}
 N 1180 1340 1480 1340 {}
 C {lab_wire.sym} 1320 1340 0 0 {name=l42 sig_type=std_logic lab=HOLD_N}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 1200 0 0 {name=MH9 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 1200 0 0 {name=MH9 l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1660 1200 1670 1200 {}
 N 1670 1200 1670 1000 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 1480 0 0 {name=MH8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 1480 0 0 {name=MH8 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1660 1480 1670 1480 {}
 N 1670 1480 1670 1760 {}
 N 1660 1170 1660 1000 {}
 N 1660 1510 1660 1760 {}
 N 1660 1230 1660 1450 {}
 N 1620 1200 1620 1480 {}
-T {60 ff of pull-up gates} 1690 1540 0 0 0.2 0.2 {}
+T {60 ff of pull-up gates, released before osc_en} 1690 1540 0 0 0.2 0.2 {}
 N 1480 1340 1620 1340 {}
 N 1660 1300 1720 1300 {}
 C {lab_pin.sym} 1720 1300 0 1 {name=l43 sig_type=std_logic lab=HOLD}
@@ -325,20 +325,53 @@ T {10 ff} 1930 1540 0 0 0.2 0.2 {}
 N 1620 1340 1860 1340 {}
 N 1900 1300 1960 1300 {}
 C {lab_pin.sym} 1960 1300 0 1 {name=l44 sig_type=std_logic lab=WELL_HOLD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2120 1200 0 0 {name=MH13 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2140 1200 2150 1200 {}
-N 2150 1200 2150 1000 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2120 1480 0 0 {name=MH12 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2140 1480 2150 1480 {}
-N 2150 1480 2150 1760 {}
-N 2140 1170 2140 1000 {}
-N 2140 1510 2140 1760 {}
-N 2140 1230 2140 1450 {}
-N 2100 1200 2100 1480 {}
-T {150 ff of driver tail switches} 2170 1540 0 0 0.2 0.2 {}
-N 1860 1340 2100 1340 {}
-N 2140 1300 2200 1300 {}
-C {lab_pin.sym} 2200 1300 0 1 {name=l45 sig_type=std_logic lab=DRV_EN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1140 0 0 {name=MG1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2260 1140 2270 1140 {}
+N 2270 1140 2270 1000 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1260 0 0 {name=MG2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2260 1260 2270 1260 {}
+N 2270 1260 2270 1000 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1480 0 0 {name=MG3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2260 1480 2270 1480 {}
+N 2270 1480 2270 1760 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1480 0 0 {name=MG4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2500 1480 2510 1480 {}
+N 2510 1480 2510 1760 {}
+N 2260 1110 2260 1000 {}
+N 2260 1170 2260 1230 {}
+C {lab_wire.sym} 2260 1200 0 0 {name=l90 sig_type=std_logic lab=DG1}
+N 2260 1290 2260 1450 {}
+N 2260 1510 2260 1760 {}
+N 2500 1510 2500 1760 {}
+N 2500 1450 2500 1340 {}
+N 2220 1140 2120 1140 {}
+N 2120 1140 2120 1400 {}
+N 2120 1400 2120 1480 {}
+N 2120 1480 2220 1480 {}
+N 2060 1400 2120 1400 {}
+C {lab_pin.sym} 2060 1400 0 0 {name=l91 sig_type=std_logic lab=BITF}
+N 2220 1260 2190 1260 {}
+C {lab_pin.sym} 2190 1260 0 0 {name=l92 sig_type=std_logic lab=DELAY3}
+N 2460 1480 2440 1480 {}
+C {lab_pin.sym} 2440 1480 0 0 {name=l93 sig_type=std_logic lab=DELAY3}
+T {own nor for drv_en, so hold_n does not carry its load} 2160 1060 0 0 0.2 0.2 {}
+N 2260 1340 2500 1340 {}
+N 2500 1340 2700 1340 {}
+C {lab_wire.sym} 2600 1340 0 0 {name=l94 sig_type=std_logic lab=DRVEN_N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 1200 0 0 {name=MH13 l=0.45u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2740 1200 2750 1200 {}
+N 2750 1200 2750 1000 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 1480 0 0 {name=MH12 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2740 1480 2750 1480 {}
+N 2750 1480 2750 1760 {}
+N 2740 1170 2740 1000 {}
+N 2740 1510 2740 1760 {}
+N 2740 1230 2740 1450 {}
+N 2700 1200 2700 1480 {}
+T {wide: 150 ff of tail switches and gain gates} 2560 1540 0 0 0.2 0.2 {}
+T {in under 0.2 ns, ahead of osc_en} 2560 1570 0 0 0.2 0.2 {}
+N 2740 1300 2800 1300 {}
+C {lab_pin.sym} 2800 1300 0 1 {name=l45 sig_type=std_logic lab=DRV_EN}
 N -260 2000 2420 2000 {}
 C {lab_pin.sym} -260 2000 0 0 {name=l46 sig_type=std_logic lab=AVDD}
 N -260 2760 2420 2760 {}
@@ -369,7 +402,7 @@ N 530 2280 530 2000 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 2480 0 0 {name=MI3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 520 2480 530 2480 {}
 N 530 2480 530 2760 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 2480 0 0 {name=MI4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2480 0 0 {name=MI4 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 720 2480 730 2480 {}
 N 730 2480 730 2760 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 2480 0 0 {name=MI5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -402,6 +435,8 @@ N 880 2480 860 2480 {}
 C {lab_pin.sym} 860 2480 0 0 {name=l56 sig_type=std_logic lab=POL_N}
 C {lab_pin.sym} 1000 2340 0 1 {name=l57 sig_type=std_logic lab=INJ_P}
 T {three pmos in series} 550 2020 0 0 0.2 0.2 {}
+T {6 um pull-downs on osc_en end the injection} 550 2800 0 0 0.2 0.2 {}
+T {as the tails start} 550 2820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2080 0 0 {name=MI12 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 2080 1230 2080 {}
 N 1230 2080 1230 2000 {}
@@ -414,7 +449,7 @@ N 1230 2280 1230 2000 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2480 0 0 {name=MI9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1220 2480 1230 2480 {}
 N 1230 2480 1230 2760 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2480 0 0 {name=MI10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2480 0 0 {name=MI10 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1420 2480 1430 2480 {}
 N 1430 2480 1430 2760 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2480 0 0 {name=MI11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -20,5 +20,7 @@ At tt the pulse centre at gain codes 0 and 1 lies 9.7 % and 2.3 % below code 7 f
 |---|---|---|---|
 | 1 | 396, 366, 363, 359, 361, 359, 359, 358: each 358 times the centre at code 7 over the centre at that code | the search at code 0 found band 1 and code 18, and the centre fell from 672 to 586 MHz (bandwidth 1032 MHz): at code 0 the centre does not follow the count | gain bench, tt, schematic with the extracted core |
 | 2 | 358, 366, 363, 359, 361, 359, 359, 358: code 0 back to code 7's count | codes 1 to 6 aim their ratio; the search at code 0 found band 5 and code 24, and its centre is 668 MHz at tt | ctrl bench; gain bench at tt, schematic with the extracted core |
+| 3 | 373, then 358 for codes 1 to 7, after the driver was enabled ahead of the oscillator (pulse notes, attempt 4): codes 1 to 6 then centre within 0.5 % of code 7 and code 0 3.9 % below it | the search at code 0 found band 3 and code 11, centre 757 MHz at tt: with the driver on from the first lobe, code 0 follows its count | gain bench at tt |
+| 4 | 368, then 353 for codes 1 to 7, with the stronger pre-drop of the oscillator (pulse notes, attempt 8) | centre at code 0 766.6 MHz at tt, 680.7 at ss_cold, 730.0 at ss_hot and 741.7 at ff_cold; ss_cold, where the search ends at band 0 and the pulse carries a low lobe (bandwidth 920 MHz), still misses | gain bench at each corner; ctrl bench (0 failures) |
 
-At code 0 the single always-on unit passes a pulse whose -10 dB band runs from about 70 MHz up, so its midpoint moves with the low edge rather than with the oscillator. The rows measure codes 7 (centre_freq) and 0 (low_gain_centre) only, so the targets of codes 1 to 6 rest on the centre-by-code table at tt and are not checked by a row after the trim. None of this holds the other corners, where the centre moves against the counted frequency by more than the gain codes differ (pulse notes).
+With the first sequence, at code 0 the single always-on unit passed a pulse whose -10 dB band ran from about 70 MHz up, so its midpoint moved with the low edge rather than with the oscillator; once the driver was enabled ahead of the oscillator, the code-0 centre followed its count at tt, ss_hot and ff_cold. The rows measure codes 7 (centre_freq) and 0 (low_gain_centre) only, so the targets of codes 1 to 6 rest on the centre-by-code table at tt and are not checked by a row after the trim. The table of centres by code was taken at tt alone.

@@ -60,3 +60,7 @@ The last row is the committed design (tail units of 108 um, mirrors in 3 um fing
 The gates now sit at the oscillator's drain level (AVDD - 0.5 to 0.6 V), and the pair's drains at AVDD less the pMOS diode's Vsg, so the conducting side leaves saturation near each peak. The least Vds - Vdsat of slice 3 over the burst is printed as pair_sat_v. Only a lower pMOS current density raises the drains, which lowers the pole.
 
 With the committed mirrors the osc bench still meets its rows at every corner, but its fastest band runs smaller than with the earlier mirrors and the same pair (0.29 to 0.30 V against 0.41 to 0.45 V). At tt it sags from 0.34 V (6 to 8 ns) to 0.28 V (28 to 30 ns), so whether it holds through a 250 ns window is open. The driver bench input still follows the 0.41 to 0.45 V swing, which overstates the steering in that band.
+
+## Slice enables slower than the bit
+
+The enables of slices 1 to 3 (a NAND of DRV_EN and the gain bit, then an 8/4 um inverter) drove 30, 60 and 120 um of tail switches, and at ss_hot the enable of slice 3 rose 0.5 to 0.8 ns after DRV_EN, so the driver's current came about 1.2 ns after OSC_EN. Each NAND and inverter is now sized for its load (inverters 12/4, 16/6 and 32/12 um), and slice 3 is on about 0.4 ns after DRV_EN at ss_hot (pulse notes, attempts on the sequence). The driver bench's rows are unchanged by this (ss_hot and ff_cold, schematic): peak 2.65 and 4.53 mA, pole 1.00 and 1.41 GHz, pole at code 0 0.89 and 1.19 GHz, steered share 67.5 and 64.5 %.

@@ -46,3 +46,21 @@ The pMOS varactors were first drawn with 1 and 5 um fingers. An AC run of the ki
 ## Antenna spectrum centred far below the oscillator
 
 With a 1 um injection device the antenna current of a 2.5 ns bit had its -10 dB centre at 541 MHz and a bandwidth of 950 MHz while the oscillator ran near 800 MHz. The source nodes start at AVDD, and the 0.7 mA tails needed most of a nanosecond to pull them down by 2 V, so the first half-cycle was stretched and the pulse carried a large low-frequency lobe. The injection now pulls both source nodes down during the nanosecond before OSC_EN (10 um on the chosen side, 8 um on the other), so the common mode has dropped when the tails switch on and the first half-cycle has its normal length.
+
+## Pre-drop too weak for the time it has
+
+Once the sequencer released HOLD before OSC_EN (sequencer notes), the pre-drop had 0.25 to 0.45 ns between HOLD and OSC_EN, and the 8 um devices M24 and M25 with the 20 um clamps M30 and M31 left the other source node at 1.57 V when the tails started at ss_hot, against a running level near 0.75 V. The first lobe then lasted 0.85 to 0.95 ns against half-periods of 0.69 ns, and the driver, on at different points of that lobe by corner, moved the pulse centre against the counted frequency (pulse notes). Pulse runs on the extracted core with only these widths changed in a scratch copy (middle antenna, four corners) gave:
+
+| Pre-drop (um) | Clamp (um) | Centre tt | ss_cold | ss_hot | ff_cold | Spread |
+|---|---|---|---|---|---|---|
+| 8 | 20 | 758 | 777 | 799 | 699 | 1.143 |
+| 10 | 40 | 764 | 779 | 773 | 710 | 1.098 |
+| 10 | 80 | 768 | 780 | 762 | 716 | 1.091 |
+| 24 | 40 | 768 | 778 | 758 | 719 | 1.083 |
+| 40 | 40 | 768 | 776 | 750 | 722 | 1.076 |
+| 40 | 80 | 773 | 778 | 746 | 729 | 1.068 |
+| 40 | 120 | 775 | 779 | 743 | 732 | 1.066 |
+| 60 | 80 | 769 | 775 | 746 | 729 | 1.065 |
+| 20 (and M15, M16 at 20) | 40 | 727 | 772 | 805 | 662 | 1.216 |
+
+Widening the devices that pull the chosen side to VSS (last row) makes it worse, since they deepen the first lobe. M24 and M25 are now 40 um in four 10 um fingers, as tall as M15 and M16 so that they share the injection row, and the clamps 80 um in eight fingers. In these pulse runs the well stayed above 0.2 V. The osc bench, which starts from idle with VTUNE at both ends of its window, gives a lower well with the wider clamps: -0.166 V at ff_cold (against 0.01 V before), -0.031 V at tt, 0.051 V at ss_cold and 0.057 V at ss_hot, all above the -0.2 V limit (signoff sim osc at each corner, extracted core).

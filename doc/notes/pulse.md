@@ -36,15 +36,46 @@ The same deck, with behavioural stand-ins in an experiment copy of hinpulse_tx (
 | 2 | injection cut off as OSC_EN rises, so the first lobe is not held | 808 | 891 | 1.10 | 2.61 |
 | 3 | both | 555 | 561 | 1.01 | 3.56 |
 
-Run 3 removes the corner spread, but the driver then passes the injected step before OSC_EN, a baseband lobe that puts the lower -10 dB point near 80 MHz and the centre at 0.77 of the oscillator frequency. The next step for the product is run 3 with a smaller injection, one that only seeds the polarity, so that the antenna carries the oscillator's own cycles from a driver that is already on; the polarity row (ten samples at every corner) then bounds how small the seed can be. None of this is built yet: centre_freq, selfcal and peak_current stay on the pending list, with these runs recorded as analysis rather than as attempts on the product.
+Run 3 removes the corner spread, but the driver then passes the injected step before OSC_EN, a baseband lobe that puts the lower -10 dB point near 80 MHz and the centre at 0.77 of the oscillator frequency. These runs are analysis, not attempts on the product; the attempts follow.
+
+## Attempts on the sequence: driver and injection timing
+
+A pulse run at each corner with the strobes and the driver's slice-3 nodes saved (middle antenna, band and code as found by the trim bench's search, gain code 7, the extracted core, the other blocks as scratch netlists of their schematics with only the listed sizes changed) shows where the driver's delay arises. At ss_hot DRV_EN rose 0.06 ns after OSC_EN; the enable of slice 3 (E2, a NAND and an 8/4 um inverter driving 120 um of tail switches) followed 0.5 to 0.8 ns later; the pMOS diode node then needs about 0.25 ns and the sinking mirror another 0.3 ns. INJ_P fell slowly through a 1 um pull-down, holding the chosen source node for 0.4 ns after OSC_EN, and HOLD (three small stages after the fast bit) released the pull-ups only as OSC_EN rose, so the pre-drop had no time to bring the other source node to its running level.
+
+The oscillator frequency in a window is 717.1 to 717.7 MHz at all four corners (TARGET2 = 358). The figure of merit is the spread of the centre against it, the largest ratio over the smallest; 720 to 780 MHz needs at most 1.083.
+
+| Attempt | Change (cumulative from 2) | Centre tt | ss_cold | ss_hot | ff_cold | Spread |
+|---|---|---|---|---|---|---|
+| as built | none | 744 | 817 | 867 | 676 | 1.28 |
+| 1 | gain-slice enables sized for their tail switches (NAND 2 to 6 um, inverter up to 32/12 um) | 736 | 807 | 836 | 669 | 1.25 |
+| 2 | 1, and DRV_EN from a NOR of its own with a 24/10 um inverter, no longer on HOLD_N | 695 | 760 | 841 | 640 | 1.31 |
+| 3 | 2, and 6 um pull-downs that end INJ_P and INJ_N as OSC_EN rises | 756 | 783 | 825 | 698 | 1.18 |
+| 4 | 3, and the fast bit, the HOLD NOR and the HOLD inverter three and two times wider, so HOLD is released before OSC_EN | 761 | 781 | 783 | 702 | 1.12 |
+| 5 | 4, with still larger enables and a 32/12 um DRV_EN inverter | 750 | 770 | 831 | 693 | 1.20 |
+| 6 | 1 and the sizes of 3 and 4 on the shared HOLD_N NOR (no new gate) | 756 | 776 | 796 to 805 | 697 to 698 | 1.15 |
+| 7 | 4, with the DELAY3 inputs of both NORs small again and the DELAY3 source 16 um (below) | 757 to 759 | 776 to 778 | 781 to 812 | 698 to 701 | 1.16 |
+| 8 | 7, and the oscillator's pre-drop devices M24 and M25 40 um (from 8) with 80 um clamps (from 20), so that the other source node reaches its running level before OSC_EN (osc_core notes) | 769 to 772 | 775 to 776 | 737 to 753 | 723 to 726 | 1.07 |
+
+Attempt 2 alone made the spread worse: the driver then passed the whole held first lobe at tt and ff_cold while still missing it at ss_hot. Cutting the injection at OSC_EN (3) and releasing HOLD earlier (4) shorten that lobe, so what the driver misses of it matters less. Attempt 5 shows how sensitive ss_hot is: 0.07 ns earlier driver current moved its centre by 48 MHz, because at ss_hot the driver comes on inside the first lobe. In attempt 4 the wider DELAY3 inputs of the two NORs loaded the starved DELAY3 node (25 uA), so DRV_EN fell 3.1 ns after OSC_EN instead of 1.4 ns and the power bench at tt gave 243 uW against 176 uW (44 pJ more a pulse, all after the bit). Attempt 7 keeps the DELAY3 inputs at 2 and 1 um and raises the DELAY3 source from 10 to 16 um, so DRV_EN falls 1.36 to 1.62 ns after OSC_EN again. With it the centre still spread by 1.16 (757 to 759 MHz at tt, 776 to 778 at ss_cold, 781 to 812 at ss_hot, 698 to 701 at ff_cold over the four antennas): at ss_hot the driver's current arrives 0.95 ns after OSC_EN, inside the first lobe, against 0.27 ns at ff_cold, and a few tens of picoseconds there moved the centre by tens of MHz.
+
+Attempt 8 shortens the first lobe itself: the pre-drop devices of the oscillator bring the other source node to its running level before OSC_EN (osc_core notes, where a sweep of their widths is recorded). The wider devices add drain capacitance on SP and SN, so the search lands on other codes, and cal_ctrl's count was lowered from 358 to 353 (706 MHz in a window) to set the centres between the lowest corner and the highest. Figures of 8 in the table are from the trim bench with that count, over the four antennas, osc_core extracted from its drawn layout (signoff sim trim at each corner, band and code 4 and 9 at tt, 1 and 12 at ss_cold, 1 and 25 at ss_hot, 10 and 12 at ff_cold). The centre is now inside 720 to 780 MHz at all four corners, with 4.3 MHz of margin at ss_cold and 3.3 MHz at ff_cold. The peak at ss_hot is 2.85 to 3.14 mA, so peak_current stays open there; selfcal, the whole circuit calibrating itself, is judged by the system bench at each corner.
 
 ## Centre by gain code at tt
 
-Same deck at tt, band 4 and code 9, middle antenna:
+Same deck at tt, band 4 and code 9, middle antenna, with the sequence as first built:
 
 | Gain code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | centre (MHz) | 672 | 727 | 734 | 741 | 738 | 741 | 741 | 744 |
 | peak (mA) | 0.75 | 1.42 | 2.14 | 2.80 | 3.47 | 4.13 | 4.87 | 5.36 to 5.66 (trim bench) |
 
-Codes 2 to 7 lie within 1.4 %; codes 0 and 1 fall 9.7 % and 2.3 % below code 7. The design review (E4) asks cal_ctrl to read GAIN and keep a target count for each code when the offset differs by more than 0.5 %; that is not built yet (pending row gain_target). A table trimmed at tt alone would not hold the other corners, where the gain-0 centre is 812 MHz at ss_cold, 844 at ss_hot and 628 at ff_cold against 816 to 819, 863 to 871 and 675 to 678 at code 7.
+Codes 2 to 7 lie within 1.4 %; codes 0 and 1 fall 9.7 % and 2.3 % below code 7. The design review (E4) asks cal_ctrl to read GAIN and keep a target count for each code when the offset differs by more than 0.5 %; cal_ctrl then took a count for each code from this table (cal_ctrl notes). A table trimmed at tt alone would not hold the other corners, where the gain-0 centre was 812 MHz at ss_cold, 844 at ss_hot and 628 at ff_cold against 816 to 819, 863 to 871 and 675 to 678 at code 7.
+
+With the sequence of attempt 4 (same deck and settings):
+
+| Gain code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| centre (MHz) | 731 | 758 | 758 | 763 | 757 | 760 | 759 | 761 |
+| peak (mA) | 0.71 | 1.37 | 2.12 | 2.78 | 3.58 | 4.22 | 4.99 | 5.64 |
+
+Codes 1 to 6 now lie within 0.5 % of code 7, and code 0 3.9 % below it. At gain code 0, at the band and code that the gain bench's search had found (5 and 24 at tt, 1 and 9 at ss_cold, 1 and 21 at ss_hot, 11 and 14 at ff_cold), the centre moved from 668 to 727 MHz at tt, from 811 to 807 at ss_cold, from 842 to 837 at ss_hot and from 621 to 675 at ff_cold.

@@ -49,3 +49,9 @@ All figures below come from the schematic.
 | static current (nA) | 14.8 | 15.1 | 18.4 | 12.7 | at most 100 |
 
 The OSC_EN load in the testbench stays at 200 fF. A gate-charge run of the two 40 um tail switches at ss 70 C gave 144 fF with drain and source grounded and 122 fF with the drain at AVDD, so the rest covers the Miller charge and the wire. The bit gate's DIN, TX_EN and CAL pMOS are now 6 um, so each of these inputs carries 2.5 um more pMOS gate than before.
+
+## Driver enabled late, injection and hold too slow for the pulse centre
+
+The antenna-current centre moved against the counted frequency by corner, because the driver came on inside the oscillator's first lobe (pulse notes). DRV_EN shared HOLD_N with HOLD and WELL_HOLD, its 8/4 um inverter drove 150 fF, and it rose with OSC_EN; INJ_P and INJ_N fell through 1 um pull-downs, so the injection held the chosen source node 0.4 ns into the oscillation; and HOLD, three small stages after the fast bit, released the pull-ups only as OSC_EN rose, so the pre-drop had no time. DRV_EN now has a NOR of its own and a 24/10 um inverter, the injection pull-downs on OSC_EN are 6 um, and the fast-bit inverter, the HOLD NOR and the HOLD inverter are wider (6/3, 6/3 and 16/8 um). Seven attempts are in the pulse notes. The first built version also widened the DELAY3 inputs of the NORs, and the starved DELAY3 node then held DRV_EN on for 3.1 ns after OSC_EN (power at tt 243 against 176 uW), so those inputs are back at 2 and 1 um and the DELAY3 source went from 10 to 16 um.
+
+Sequencer bench after the change (signoff sim sequencer, schematic), ss_hot and ff_cold: every row met; set-up 1.33 to 1.36 ns at ss_hot and 0.93 to 1.01 ns at ff_cold, injection width 0.52 ns at ss_hot and 0.54 ns at ff_cold (at least 0.3), window error 0.10 and 0.010 ns (at most 0.15). The power bench at tt gives 184 uW (176 uW before the change).
