@@ -36,13 +36,16 @@ xdut AVDD DVDD 0 IBIAS REFCLK RST_N DIN POL GAIN2 GAIN1 GAIN0 CAL_DONE
 xant ANTP ANTN antenna ca=4.5p la=6n
 
 * starting values for the bias lines, without which the operating point at ff_cold does not
-* converge; more of them (VTUNE, well, drains) stop it converging at ss_hot
+* converge; more of them (VTUNE, well, drains) stop it converging at ss_hot. With the wider
+* pre-drop and clamps of osc_core the operating point at tt failed as well (gmin and source
+* stepping, then the transient fallback); 1 Gohm shunts on every node let it converge at all
+* four corners, as in the dac bench
 .nodeset v(IBIAS)=0.8 v(xdut.xtx.vbn_osc)=0.8 v(xdut.xtx.vbn_drv)=0.8 v(xdut.xtx.vbn_dly)=0.8
 + v(xdut.xtx.vbn_lim)=0.8
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 rshunt=1e12
+option method=gear reltol=1e-3 rshunt=1e9
 save v(xant.a) v(xant.b) v(CAL_DONE) v(BAND3) v(BAND2) v(BAND1) v(BAND0) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 tran 20p 14.7u 0 200p
 rusage time

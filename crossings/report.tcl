@@ -39,7 +39,7 @@ proc toml_tables {path kind} {
         if {$inside} {
             dict set current $key [toml_value $value]
         } elseif {$key eq "include"} {
-            lappend includes [toml_value $value]
+            lappend includes {*}[toml_value $value]
         }
     }
     if {$inside} { lappend tables $current }

@@ -32,24 +32,24 @@ Figures from `signoff sim` runs of this tree, one bench at one corner each, with
 
 | Row (specification's limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| centre error after the macro's own calibration, whole circuit (4 %) | 2.09 % (band 4, code 9) | 7.99 % (band 1, code 11) | 10.4 % (band 1, code 26) | 10.8 % (band 10, code 14) |
-| band and code found by the trim bench's search | 4, 9 | 1, 10 | 1, 23 | 10, 14 |
-| centre of the antenna current, four antennas (720 to 780 MHz) | 742 to 746 MHz | 816 to 819 MHz | 863 to 871 MHz | 675 to 678 MHz |
-| step between neighbouring codes at the one found (1.2 %) | 0.15 % | 0.13 % | 0.10 % | 0.13 % |
-| -10 dB bandwidth (450 MHz) | 714 to 718 MHz | 679 to 681 MHz | 933 to 940 MHz | 661 to 665 MHz |
-| peak antenna current, top gain (3 mA) | 5.36 to 5.66 mA | 3.59 to 3.79 mA | 2.56 to 2.90 mA | 8.13 to 8.58 mA |
-| current 5 ns after the bit, share of the peak (5 %) | 1.85 % | 0.54 % | 0.08 % | 1.69 % |
-| gain span over 8 codes (12 dB) | 17.4 dB | 18.6 dB | 19.3 dB | 18.6 dB |
-| smallest gain step (0 dB) | 1.10 dB | 0.98 dB | 0.96 dB | 1.21 dB |
-| centre at gain code 0, after a search at code 0 (720 to 780 MHz) | 668 MHz (band 5, code 24) | 811 MHz (1, 9) | 842 MHz (1, 21) | 621 MHz (11, 14) |
-| correlation of the two polarities, 10 mismatch samples (-0.9) | -0.985 at worst | -0.940 at worst | -0.991 at worst | -0.995 at worst |
-| average power, 1 MHz PRF, top gain (300 uW) | 178 uW | 148 uW | 133 uW | 243 uW |
-| oscillator tail margin over Vdsat, osc bench (50 mV) | 0.32 V | 0.26 V | 0.12 V | 0.50 V |
-| oscillator drain swing, peak to peak, osc bench | 0.69 V | 0.62 V | 0.70 V | 0.69 V |
-| lowest well voltage in a pulse, osc bench (-0.2 V) | 0.11 V | 0.16 V | 0.07 V | 0.01 V |
-| fine span f(31)/f(0), smallest band, bands bench (1.20) | 1.030 | 1.023 | 1.024 | 1.037 |
+| centre error after the macro's own calibration, whole circuit (4 %) | not yet run in this tree | not yet run in this tree | 7.90 % (band 0, code 7) | not yet run in this tree |
+| band and code found by the trim bench's search | 4, 9 | 1, 12 | 1, 25 | 10, 12 |
+| centre of the antenna current, four antennas (720 to 780 MHz) | 769 to 772 MHz | 775 to 776 MHz | 737 to 753 MHz | 723 to 726 MHz |
+| step between neighbouring codes at the one found (1.2 %) | 0.15 % | 0.12 % | 0.09 % | 0.14 % |
+| -10 dB bandwidth (450 MHz) | 606 to 608 MHz | 577 to 578 MHz | 954 to 975 MHz | 589 to 591 MHz |
+| peak antenna current, top gain (3 mA) | 5.25 to 5.49 mA | 4.00 to 4.19 mA | 2.85 to 3.14 mA | 7.79 to 8.23 mA |
+| current 5 ns after the bit, share of the peak (5 %) | 0.43 % | 0.72 % | 0.96 % | 0.13 % |
+| gain span over 8 codes (12 dB) | 18.4 dB | 19.1 dB | 18.3 dB | 19.2 dB |
+| smallest gain step (0 dB) | 1.06 dB | 1.11 dB | 0.96 dB | 1.19 dB |
+| centre at gain code 0, after a search at code 0 (720 to 780 MHz) | 767 MHz (band 3, code 12) | 681 MHz (0, 24) | 730 MHz (0, 31) | 742 MHz (8, 9) |
+| correlation of the two polarities, 10 mismatch samples (-0.9) | -0.996 at worst | -0.960 at worst | -0.971 at worst | -0.996 at worst |
+| average power, 1 MHz PRF, top gain (300 uW) | 184 uW | 154 uW | 138 uW | 248 uW |
+| oscillator tail margin over Vdsat, osc bench (50 mV) | 0.26 V | 0.20 V | 0.09 V | 0.41 V |
+| oscillator drain swing, peak to peak, osc bench | 0.70 V | 0.63 V | 0.71 V | 0.70 V |
+| lowest well voltage in a pulse, osc bench (-0.2 V) | -0.03 V | 0.05 V | 0.06 V | -0.17 V |
+| fine span f(31)/f(0), smallest band, bands bench (1.20) | timed out | timed out | 1.024 | timed out |
 
-The oscillator now starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The centre frequency is met at tt only. The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency at the slow corners and below it at ff_cold, by up to 21 %, so one target count cannot serve every corner (design notes, pulse centre). cal_ctrl reads GAIN and keeps a target count for each gain code (design review E4); the centre at gain code 0 does not follow its count, so that code keeps the count of code 7. A pulse run with its strobes saved traces this to the driver, whose mirrors turn on 0.7 to 1.0 ns after the oscillator and so pass more or less of its long injected first lobe by corner; what-if runs with behavioural stand-ins in an experiment copy point to a driver that is on before the oscillator starts and a smaller injection, which is not built yet. The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits; its figures at tt, ss_cold and ff_cold are from a CI run of commit 9300b72 and at ss_hot from one of commit 1cd0248, which differ from this tree only in the bench's starting values for the operating point. Those runs took 2980 s at tt, 2558 s at ss_cold, 2120 s at ss_hot and 3411 s at ff_cold of ngspice analysis time on one thread each, with the corners running side by side among the other benches.
+The oscillator starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency, by an amount that depended on where in the oscillator's long injected first lobe the driver came on, and so on the corner. The sequencer now enables the driver ahead of the oscillator and cuts the injection as OSC_EN rises, and a stronger pre-drop in osc_core gives the first lobe about its running length, so the centre moves against the counted frequency by 1.07 between corners instead of 1.28, and one target count puts it inside 720 to 780 MHz at all four corners (design notes, pulse centre, eight attempts). cal_ctrl keeps a target count for each gain code (design review E4); codes 1 to 6 share code 7's, and code 0 aims 4 % higher. The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits. At ss_hot it found band 0 and code 7, where the trim bench's search on short runs found band 1 and code 25, and its pulses centre at 776 to 809 MHz, so selfcal stays open there (signoff sim system at ss_hot, 1 Gohm node shunts for the operating point). The bands bench at tt, ss_cold and ff_cold ran past its 30 minutes while twelve runs shared eight cores; its time-out is now 45 minutes.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 

@@ -32,13 +32,13 @@ The sequencer drives every strobe at AVDD level, from DIN, POL, CAL and TX_EN (l
 | EQ | low: equaliser shorts OUTP to OUTN; high: released | bit rises + 1 ns | bit falls + 1 ns |
 | HOLD | low: pull-ups hold OUTP, OUTN and both source nodes at AVDD; high: released | bit rises | OSC_EN falls + 1 ns |
 | WELL_HOLD | high: varactor well switch open | bit rises | OSC_EN falls + 1 ns |
-| DRV_EN | high: driver input pair and tail on | bit rises | OSC_EN falls + 1 ns |
+| DRV_EN | high: driver input pair and tail on | bit rises (about 0.15 to 0.35 ns before OSC_EN) | OSC_EN falls + 1.4 to 1.6 ns |
 | INJ_P | high: injection for a positive pulse (POL high) | bit rises | OSC_EN rises |
 | INJ_N | high: injection for a negative pulse (POL low) | bit rises | OSC_EN rises |
 | LOAD | high: driver outputs held off, input pair and tail as in a pulse | TX_EN falls | TX_EN rises |
 | CNT_EN | high: limiter passes its clock to the divider | CAL rises + 3 ns | CAL falls + 3 ns, about 1 ns before OSC_EN falls |
 
-The bit is (DIN and TX_EN) or CAL or CNT_EN. CNT_EN is one of its inputs so that, in a calibration window, OSC_EN falls about 1 ns after CNT_EN and the count never includes the release. OSC_EN is the bit delayed equally on both edges, so its width is that of DIN within 0.15 ns. HOLD, WELL_HOLD, DRV_EN and the injection start from an unstarved copy of the bit gate, so the injection lasts from the bit's rise to OSC_EN's rise (about 1 ns). A positive pulse makes the first half-cycle of the antenna current flow from ANTP through the antenna into ANTN.
+The bit is (DIN and TX_EN) or CAL or CNT_EN. CNT_EN is one of its inputs so that, in a calibration window, OSC_EN falls about 1 ns after CNT_EN and the count never includes the release. OSC_EN is the bit delayed equally on both edges, so its width is that of DIN within 0.15 ns. HOLD, WELL_HOLD, DRV_EN and the injection start from an unstarved copy of the bit gate, so the injection lasts from the bit's rise to OSC_EN's rise (0.5 to 0.6 ns), and 6 um pull-downs end it as OSC_EN rises. HOLD is released before OSC_EN, so that the pre-drop brings the other source node to its running level before the tails start, and DRV_EN has a NOR gate of its own so that the driver is on when the oscillator starts. A positive pulse makes the first half-cycle of the antenna current flow from ANTP through the antenna into ANTN.
 
 ## Logic-level pins
 

@@ -42,7 +42,7 @@ Each block bench is run once at four crossings of the specification's ranges, ou
 | osc | ss_cold_typ | missed: osc_swing |
 | osc | ff_hot_low | missed: osc_swing |
 | osc | ss_hot_bcs | missed: osc_swing |
-| osc | ff_cold_wcs | every row met |
+| osc | ff_cold_wcs | missed: well_min |
 
 ## Figures
 
@@ -193,137 +193,137 @@ Each block bench is run once at four crossings of the specification's ranges, ou
 | limiter | ff_cold_wcs | low3 | 0.000524 | | | no row |
 | limiter | ff_cold_wcs | run_ua | 992.1 | | | no row |
 | sequencer | ss_cold_typ | blocked | 0 | sequencer_blocked | at most 0 | met |
-| sequencer | ss_cold_typ | cnt_delay_ns | 3.32 | | | no row |
+| sequencer | ss_cold_typ | cnt_delay_ns | 3.325 | | | no row |
 | sequencer | ss_cold_typ | cnt_fall | 2.983e-7 | | | no row |
-| sequencer | ss_cold_typ | cnt_margin_ns | 1.14 | sequencer_window_margin | at least 0.3 ns | met |
-| sequencer | ss_cold_typ | cnt_width_err_ns | 0.0377 | sequencer_window | at most 0.15 ns | met |
-| sequencer | ss_cold_typ | eq_skew_ns | 0.09784 | | | no row |
-| sequencer | ss_cold_typ | hold_ns | 1.51 to 1.68 | | | no row |
-| sequencer | ss_cold_typ | idle_na | 14.96 | sequencer_idle | at most 100 nA | met |
-| sequencer | ss_cold_typ | inj_ns | 0.8647 to 0.9993 | sequencer_injection | at least 0.3 ns | met |
-| sequencer | ss_cold_typ | m1 | 6.598e-5 | | | no row |
-| sequencer | ss_cold_typ | m2 | 1.872e-6 | | | no row |
-| sequencer | ss_cold_typ | m3 | 2.26e-5 | | | no row |
-| sequencer | ss_cold_typ | m4 | 0.0005246 | | | no row |
-| sequencer | ss_cold_typ | m5 | 0.0006904 | | | no row |
-| sequencer | ss_cold_typ | m6 | 1.909e-6 | | | no row |
-| sequencer | ss_cold_typ | m7 | 1.379e-6 | | | no row |
-| sequencer | ss_cold_typ | m8 | 0.01673 | | | no row |
+| sequencer | ss_cold_typ | cnt_margin_ns | 1.153 | sequencer_window_margin | at least 0.3 ns | met |
+| sequencer | ss_cold_typ | cnt_width_err_ns | 0.0418 | sequencer_window | at most 0.15 ns | met |
+| sequencer | ss_cold_typ | eq_skew_ns | 0.1085 | | | no row |
+| sequencer | ss_cold_typ | hold_ns | 1.236 to 1.552 | | | no row |
+| sequencer | ss_cold_typ | idle_na | 15.06 | sequencer_idle | at most 100 nA | met |
+| sequencer | ss_cold_typ | inj_ns | 0.4954 to 0.6101 | sequencer_injection | at least 0.3 ns | met |
+| sequencer | ss_cold_typ | m1 | 5.989e-5 | | | no row |
+| sequencer | ss_cold_typ | m2 | 2.871e-6 | | | no row |
+| sequencer | ss_cold_typ | m3 | 2.247e-5 | | | no row |
+| sequencer | ss_cold_typ | m4 | 0.0004255 | | | no row |
+| sequencer | ss_cold_typ | m5 | 0.0005532 | | | no row |
+| sequencer | ss_cold_typ | m6 | 2.457e-6 | | | no row |
+| sequencer | ss_cold_typ | m7 | 1.99e-6 | | | no row |
+| sequencer | ss_cold_typ | m8 | 0.01595 | | | no row |
 | sequencer | ss_cold_typ | m9 | 2.249 | | | no row |
 | sequencer | ss_cold_typ | osc_fall | 2.995e-7 | | | no row |
-| sequencer | ss_cold_typ | setup_ns | 1.26 to 1.267 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
-| sequencer | ss_cold_typ | width_err_ns | 0.008782 to 0.0106 | sequencer_width | at most 0.15 ns | met |
+| sequencer | ss_cold_typ | setup_ns | 1.271 to 1.278 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
+| sequencer | ss_cold_typ | width_err_ns | 0.006375 to 0.008342 | sequencer_width | at most 0.15 ns | met |
 | sequencer | ff_hot_low | blocked | 0 | sequencer_blocked | at most 0 | met |
-| sequencer | ff_hot_low | cnt_delay_ns | 2.994 | | | no row |
+| sequencer | ff_hot_low | cnt_delay_ns | 2.997 | | | no row |
 | sequencer | ff_hot_low | cnt_fall | 2.98e-7 | | | no row |
-| sequencer | ff_hot_low | cnt_margin_ns | 0.9919 | sequencer_window_margin | at least 0.3 ns | met |
-| sequencer | ff_hot_low | cnt_width_err_ns | 0.0734 | sequencer_window | at most 0.15 ns | met |
-| sequencer | ff_hot_low | eq_skew_ns | 0.08554 | | | no row |
-| sequencer | ff_hot_low | hold_ns | 1.308 to 1.456 | | | no row |
-| sequencer | ff_hot_low | idle_na | 15.98 | sequencer_idle | at most 100 nA | met |
-| sequencer | ff_hot_low | inj_ns | 0.8576 to 0.8884 | sequencer_injection | at least 0.3 ns | met |
-| sequencer | ff_hot_low | m1 | 0.0001109 | | | no row |
-| sequencer | ff_hot_low | m2 | 2.623e-6 | | | no row |
-| sequencer | ff_hot_low | m3 | 3.094e-5 | | | no row |
-| sequencer | ff_hot_low | m4 | 0.000584 | | | no row |
-| sequencer | ff_hot_low | m5 | 0.0007467 | | | no row |
-| sequencer | ff_hot_low | m6 | 2.618e-6 | | | no row |
-| sequencer | ff_hot_low | m7 | 1.812e-6 | | | no row |
-| sequencer | ff_hot_low | m8 | 0.01775 | | | no row |
+| sequencer | ff_hot_low | cnt_margin_ns | 1.004 | sequencer_window_margin | at least 0.3 ns | met |
+| sequencer | ff_hot_low | cnt_width_err_ns | 0.0764 | sequencer_window | at most 0.15 ns | met |
+| sequencer | ff_hot_low | eq_skew_ns | 0.09606 | | | no row |
+| sequencer | ff_hot_low | hold_ns | 1.066 to 1.342 | | | no row |
+| sequencer | ff_hot_low | idle_na | 16.34 | sequencer_idle | at most 100 nA | met |
+| sequencer | ff_hot_low | inj_ns | 0.507 to 0.527 | sequencer_injection | at least 0.3 ns | met |
+| sequencer | ff_hot_low | m1 | 9.713e-5 | | | no row |
+| sequencer | ff_hot_low | m2 | 4.328e-6 | | | no row |
+| sequencer | ff_hot_low | m3 | 3.069e-5 | | | no row |
+| sequencer | ff_hot_low | m4 | 0.0004756 | | | no row |
+| sequencer | ff_hot_low | m5 | 0.0005997 | | | no row |
+| sequencer | ff_hot_low | m6 | 3.228e-6 | | | no row |
+| sequencer | ff_hot_low | m7 | 2.685e-6 | | | no row |
+| sequencer | ff_hot_low | m8 | 0.01692 | | | no row |
 | sequencer | ff_hot_low | m9 | 2.249 | | | no row |
 | sequencer | ff_hot_low | osc_fall | 2.99e-7 | | | no row |
-| sequencer | ff_hot_low | setup_ns | 1.123 to 1.142 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
-| sequencer | ff_hot_low | width_err_ns | 0.04065 to 0.04156 | sequencer_width | at most 0.15 ns | met |
+| sequencer | ff_hot_low | setup_ns | 1.133 to 1.153 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
+| sequencer | ff_hot_low | width_err_ns | 0.03857 to 0.03946 | sequencer_width | at most 0.15 ns | met |
 | sequencer | ss_hot_bcs | blocked | 0 | sequencer_blocked | at most 0 | met |
-| sequencer | ss_hot_bcs | cnt_delay_ns | 3.083 | | | no row |
+| sequencer | ss_hot_bcs | cnt_delay_ns | 3.085 | | | no row |
 | sequencer | ss_hot_bcs | cnt_fall | 2.981e-7 | | | no row |
-| sequencer | ss_hot_bcs | cnt_margin_ns | 1.154 | sequencer_window_margin | at least 0.3 ns | met |
-| sequencer | ss_hot_bcs | cnt_width_err_ns | 0.0846 | sequencer_window | at most 0.15 ns | met |
-| sequencer | ss_hot_bcs | eq_skew_ns | 0.1079 | | | no row |
-| sequencer | ss_hot_bcs | hold_ns | 1.567 to 1.76 | | | no row |
-| sequencer | ss_hot_bcs | idle_na | 18.15 | sequencer_idle | at most 100 nA | met |
-| sequencer | ss_hot_bcs | inj_ns | 0.9213 to 0.9582 | sequencer_injection | at least 0.3 ns | met |
-| sequencer | ss_hot_bcs | m1 | 0.0001139 | | | no row |
-| sequencer | ss_hot_bcs | m2 | 2.541e-6 | | | no row |
-| sequencer | ss_hot_bcs | m3 | 2.733e-5 | | | no row |
-| sequencer | ss_hot_bcs | m4 | 0.0005997 | | | no row |
-| sequencer | ss_hot_bcs | m5 | 0.0007419 | | | no row |
-| sequencer | ss_hot_bcs | m6 | 2.568e-6 | | | no row |
-| sequencer | ss_hot_bcs | m7 | 1.793e-6 | | | no row |
-| sequencer | ss_hot_bcs | m8 | 0.01917 | | | no row |
+| sequencer | ss_hot_bcs | cnt_margin_ns | 1.168 | sequencer_window_margin | at least 0.3 ns | met |
+| sequencer | ss_hot_bcs | cnt_width_err_ns | 0.087 | sequencer_window | at most 0.15 ns | met |
+| sequencer | ss_hot_bcs | eq_skew_ns | 0.1199 | | | no row |
+| sequencer | ss_hot_bcs | hold_ns | 1.258 to 1.616 | | | no row |
+| sequencer | ss_hot_bcs | idle_na | 18.39 | sequencer_idle | at most 100 nA | met |
+| sequencer | ss_hot_bcs | inj_ns | 0.5029 to 0.528 | sequencer_injection | at least 0.3 ns | met |
+| sequencer | ss_hot_bcs | m1 | 9.971e-5 | | | no row |
+| sequencer | ss_hot_bcs | m2 | 4.162e-6 | | | no row |
+| sequencer | ss_hot_bcs | m3 | 2.719e-5 | | | no row |
+| sequencer | ss_hot_bcs | m4 | 0.0004819 | | | no row |
+| sequencer | ss_hot_bcs | m5 | 0.0005897 | | | no row |
+| sequencer | ss_hot_bcs | m6 | 3.273e-6 | | | no row |
+| sequencer | ss_hot_bcs | m7 | 2.706e-6 | | | no row |
+| sequencer | ss_hot_bcs | m8 | 0.0183 | | | no row |
 | sequencer | ss_hot_bcs | m9 | 2.249 | | | no row |
 | sequencer | ss_hot_bcs | osc_fall | 2.992e-7 | | | no row |
-| sequencer | ss_hot_bcs | setup_ns | 1.303 to 1.333 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
-| sequencer | ss_hot_bcs | width_err_ns | 0.02715 to 0.02786 | sequencer_width | at most 0.15 ns | met |
+| sequencer | ss_hot_bcs | setup_ns | 1.315 to 1.345 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
+| sequencer | ss_hot_bcs | width_err_ns | 0.02448 to 0.02525 | sequencer_width | at most 0.15 ns | met |
 | sequencer | ff_cold_wcs | blocked | 0 | sequencer_blocked | at most 0 | met |
-| sequencer | ff_cold_wcs | cnt_delay_ns | 3.364 | | | no row |
+| sequencer | ff_cold_wcs | cnt_delay_ns | 3.37 | | | no row |
 | sequencer | ff_cold_wcs | cnt_fall | 2.984e-7 | | | no row |
-| sequencer | ff_cold_wcs | cnt_margin_ns | 0.9052 | sequencer_window_margin | at least 0.3 ns | met |
-| sequencer | ff_cold_wcs | cnt_width_err_ns | 0.0039 | sequencer_window | at most 0.15 ns | met |
-| sequencer | ff_cold_wcs | eq_skew_ns | 0.06128 | | | no row |
-| sequencer | ff_cold_wcs | hold_ns | 1.236 to 1.343 | | | no row |
-| sequencer | ff_cold_wcs | idle_na | 12.85 | sequencer_idle | at most 100 nA | met |
-| sequencer | ff_cold_wcs | inj_ns | 0.822 to 0.8748 | sequencer_injection | at least 0.3 ns | met |
-| sequencer | ff_cold_wcs | m1 | 6.792e-5 | | | no row |
-| sequencer | ff_cold_wcs | m2 | 2.329e-6 | | | no row |
-| sequencer | ff_cold_wcs | m3 | 2.772e-5 | | | no row |
-| sequencer | ff_cold_wcs | m4 | 0.0004995 | | | no row |
-| sequencer | ff_cold_wcs | m5 | 0.0006714 | | | no row |
-| sequencer | ff_cold_wcs | m6 | 2.332e-6 | | | no row |
-| sequencer | ff_cold_wcs | m7 | 1.571e-6 | | | no row |
-| sequencer | ff_cold_wcs | m8 | 0.01444 | | | no row |
+| sequencer | ff_cold_wcs | cnt_margin_ns | 0.9162 | sequencer_window_margin | at least 0.3 ns | met |
+| sequencer | ff_cold_wcs | cnt_width_err_ns | 0.0095 | sequencer_window | at most 0.15 ns | met |
+| sequencer | ff_cold_wcs | eq_skew_ns | 0.06939 | | | no row |
+| sequencer | ff_cold_wcs | hold_ns | 1.028 to 1.25 | | | no row |
+| sequencer | ff_cold_wcs | idle_na | 12.92 | sequencer_idle | at most 100 nA | met |
+| sequencer | ff_cold_wcs | inj_ns | 0.5502 to 0.5975 | sequencer_injection | at least 0.3 ns | met |
+| sequencer | ff_cold_wcs | m1 | 6.131e-5 | | | no row |
+| sequencer | ff_cold_wcs | m2 | 3.658e-6 | | | no row |
+| sequencer | ff_cold_wcs | m3 | 2.757e-5 | | | no row |
+| sequencer | ff_cold_wcs | m4 | 0.0004074 | | | no row |
+| sequencer | ff_cold_wcs | m5 | 0.0005469 | | | no row |
+| sequencer | ff_cold_wcs | m6 | 2.878e-6 | | | no row |
+| sequencer | ff_cold_wcs | m7 | 2.376e-6 | | | no row |
+| sequencer | ff_cold_wcs | m8 | 0.01377 | | | no row |
 | sequencer | ff_cold_wcs | m9 | 2.749 | | | no row |
 | sequencer | ff_cold_wcs | osc_fall | 2.993e-7 | | | no row |
-| sequencer | ff_cold_wcs | setup_ns | 0.9322 to 1.013 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
-| sequencer | ff_cold_wcs | width_err_ns | 0.01135 to 0.01178 | sequencer_width | at most 0.15 ns | met |
-| driver | ss_cold_typ | energy_pj | 103.6 | | | no row |
+| sequencer | ff_cold_wcs | setup_ns | 0.9406 to 1.023 | sequencer_setup | at least 0.8 and at most 1.5 ns | met |
+| sequencer | ff_cold_wcs | width_err_ns | 0.009319 to 0.009708 | sequencer_width | at most 0.15 ns | met |
+| driver | ss_cold_typ | energy_pj | 108.1 | | | no row |
 | driver | ss_cold_typ | gate_pp_v | 0.4099 | | | no row |
-| driver | ss_cold_typ | idle_ua | 2.226e-6 | driver_idle | at most 0.1 uA | met |
-| driver | ss_cold_typ | load_leak_pct | 0.01665 | driver_load | at most 1 % | met |
-| driver | ss_cold_typ | min_step_db | 1.007 | | | no row |
-| driver | ss_cold_typ | pair_sat_v | -0.1303 | | | no row |
+| driver | ss_cold_typ | idle_ua | 2.273e-6 | driver_idle | at most 0.1 uA | met |
+| driver | ss_cold_typ | load_leak_pct | 0.005803 | driver_load | at most 1 % | met |
+| driver | ss_cold_typ | min_step_db | 1.008 | | | no row |
+| driver | ss_cold_typ | pair_sat_v | -0.1307 | | | no row |
 | driver | ss_cold_typ | peak0_ma | 0.3755 | | | no row |
-| driver | ss_cold_typ | peak_ma | 2.964 | driver_peak | at least 3 mA | missed |
+| driver | ss_cold_typ | peak_ma | 2.952 | driver_peak | at least 3 mA | missed |
 | driver | ss_cold_typ | pole0_ghz | 1.061 | driver_pole_low | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ss_cold_typ | pole_ghz | 1.124 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
-| driver | ss_cold_typ | span_db | 17.94 | | | no row |
-| driver | ss_cold_typ | steer_pct | 65.97 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
-| driver | ff_hot_low | energy_pj | 111.2 | | | no row |
+| driver | ss_cold_typ | span_db | 17.91 | | | no row |
+| driver | ss_cold_typ | steer_pct | 65.98 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
+| driver | ff_hot_low | energy_pj | 115.3 | | | no row |
 | driver | ff_hot_low | gate_pp_v | 0.4466 | | | no row |
-| driver | ff_hot_low | idle_ua | 0.003949 | driver_idle | at most 0.1 uA | met |
-| driver | ff_hot_low | load_leak_pct | 0.052 | driver_load | at most 1 % | met |
-| driver | ff_hot_low | min_step_db | 1.027 | | | no row |
-| driver | ff_hot_low | pair_sat_v | -0.08658 | | | no row |
-| driver | ff_hot_low | peak0_ma | 0.4011 | | | no row |
-| driver | ff_hot_low | peak_ma | 3.186 | driver_peak | at least 3 mA | met |
+| driver | ff_hot_low | idle_ua | 0.004196 | driver_idle | at most 0.1 uA | met |
+| driver | ff_hot_low | load_leak_pct | 0.05206 | driver_load | at most 1 % | met |
+| driver | ff_hot_low | min_step_db | 1.024 | | | no row |
+| driver | ff_hot_low | pair_sat_v | -0.08724 | | | no row |
+| driver | ff_hot_low | peak0_ma | 0.401 | | | no row |
+| driver | ff_hot_low | peak_ma | 3.183 | driver_peak | at least 3 mA | met |
 | driver | ff_hot_low | pole0_ghz | 1.001 | driver_pole_low | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ff_hot_low | pole_ghz | 1.124 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
-| driver | ff_hot_low | span_db | 18 | | | no row |
-| driver | ff_hot_low | steer_pct | 67.79 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
-| driver | ss_hot_bcs | energy_pj | 98.72 | | | no row |
+| driver | ff_hot_low | span_db | 17.99 | | | no row |
+| driver | ff_hot_low | steer_pct | 67.75 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
+| driver | ss_hot_bcs | energy_pj | 103.3 | | | no row |
 | driver | ss_hot_bcs | gate_pp_v | 0.4497 | | | no row |
-| driver | ss_hot_bcs | idle_ua | 0.0002832 | driver_idle | at most 0.1 uA | met |
-| driver | ss_hot_bcs | load_leak_pct | 0.06257 | driver_load | at most 1 % | met |
-| driver | ss_hot_bcs | min_step_db | 0.9699 | | | no row |
-| driver | ss_hot_bcs | pair_sat_v | -0.08979 | | | no row |
+| driver | ss_hot_bcs | idle_ua | 0.0002995 | driver_idle | at most 0.1 uA | met |
+| driver | ss_hot_bcs | load_leak_pct | 0.06269 | driver_load | at most 1 % | met |
+| driver | ss_hot_bcs | min_step_db | 0.9612 | | | no row |
+| driver | ss_hot_bcs | pair_sat_v | -0.09081 | | | no row |
 | driver | ss_hot_bcs | peak0_ma | 0.345 | | | no row |
-| driver | ss_hot_bcs | peak_ma | 2.679 | driver_peak | at least 3 mA | missed |
+| driver | ss_hot_bcs | peak_ma | 2.674 | driver_peak | at least 3 mA | missed |
 | driver | ss_hot_bcs | pole0_ghz | 0.9454 | driver_pole_low | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ss_hot_bcs | pole_ghz | 1.061 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
-| driver | ss_hot_bcs | span_db | 17.8 | | | no row |
-| driver | ss_hot_bcs | steer_pct | 66.87 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
-| driver | ff_cold_wcs | energy_pj | 177.3 | | | no row |
+| driver | ss_hot_bcs | span_db | 17.79 | | | no row |
+| driver | ss_hot_bcs | steer_pct | 66.71 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
+| driver | ff_cold_wcs | energy_pj | 182.5 | | | no row |
 | driver | ff_cold_wcs | gate_pp_v | 0.4295 | | | no row |
-| driver | ff_cold_wcs | idle_ua | 7.782e-5 | driver_idle | at most 0.1 uA | met |
-| driver | ff_cold_wcs | load_leak_pct | 0.003201 | driver_load | at most 1 % | met |
-| driver | ff_cold_wcs | min_step_db | 1.105 | | | no row |
-| driver | ff_cold_wcs | pair_sat_v | -0.09075 | | | no row |
+| driver | ff_cold_wcs | idle_ua | 9.767e-5 | driver_idle | at most 0.1 uA | met |
+| driver | ff_cold_wcs | load_leak_pct | 0.003213 | driver_load | at most 1 % | met |
+| driver | ff_cold_wcs | min_step_db | 1.106 | | | no row |
+| driver | ff_cold_wcs | pair_sat_v | -0.09081 | | | no row |
 | driver | ff_cold_wcs | peak0_ma | 0.5399 | | | no row |
-| driver | ff_cold_wcs | peak_ma | 4.482 | driver_peak | at least 3 mA | met |
+| driver | ff_cold_wcs | peak_ma | 4.479 | driver_peak | at least 3 mA | met |
 | driver | ff_cold_wcs | pole0_ghz | 1.19 | driver_pole_low | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ff_cold_wcs | pole_ghz | 1.415 | driver_pole | at least 2 GHz (signed off at ss_hot only) | missed |
 | driver | ff_cold_wcs | span_db | 18.38 | | | no row |
-| driver | ff_cold_wcs | steer_pct | 66.39 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
+| driver | ff_cold_wcs | steer_pct | 66.41 | driver_steer | at least 90 % (signed off at ss_hot, ss_cold only) | missed |
 | dac | ss_cold_typ | max_step_mv | 14.49 | | | no row |
 | dac | ss_cold_typ | min_step_mv | 14.48 | dac_monotonic | at least 0 mV | met |
 | dac | ss_cold_typ | settle_ns | 406.4 | dac_settle | at most 1000 ns | met |
@@ -360,57 +360,57 @@ Each block bench is run once at four crossings of the specification's ranges, ou
 | dac | ff_cold_wcs | vtune31_v | 2.695 | | | no row |
 | dac | ff_cold_wcs | well_final | 2.695 | | | no row |
 | dac | ff_cold_wcs | window_v | 0.5456 | | | no row |
-| osc | ss_cold_typ | amp_start | 0.762 to 0.8406 | | | no row |
-| osc | ss_cold_typ | amp_steady | 0.5699 to 0.6612 | | | no row |
-| osc | ss_cold_typ | amp_v | 0.762 to 0.8406 | | | no row |
-| osc | ss_cold_typ | outp_max | 1.927 to 1.978 | | | no row |
-| osc | ss_cold_typ | outp_min | 1.249 to 1.352 | | | no row |
-| osc | ss_cold_typ | start_pct | 127.1 to 134 | osc_start | at least 90 % | met |
-| osc | ss_cold_typ | swing_v | 0.5754 to 0.7288 | osc_swing | at least 0.76 V | missed |
-| osc | ss_cold_typ | tail_margin_v | 0.2494 to 0.3142 | osc_tail_margin | at least 0.05 V | met |
+| osc | ss_cold_typ | amp_start | 0.779 to 0.8591 | | | no row |
+| osc | ss_cold_typ | amp_steady | 0.5772 to 0.6626 | | | no row |
+| osc | ss_cold_typ | amp_v | 0.779 to 0.8591 | | | no row |
+| osc | ss_cold_typ | outp_max | 1.931 to 1.979 | | | no row |
+| osc | ss_cold_typ | outp_min | 1.246 to 1.347 | | | no row |
+| osc | ss_cold_typ | start_pct | 129.6 to 135.5 | osc_start | at least 90 % | met |
+| osc | ss_cold_typ | swing_v | 0.5847 to 0.7321 | osc_swing | at least 0.76 V | missed |
+| osc | ss_cold_typ | tail_margin_v | 0.2196 to 0.3127 | osc_tail_margin | at least 0.05 V | met |
 | osc | ss_cold_typ | tail_vdsat_v | 0.1357 | | | no row |
-| osc | ss_cold_typ | tn_min | 0.3944 to 0.4499 | | | no row |
-| osc | ss_cold_typ | tp_min | 0.385 to 0.4499 | | | no row |
-| osc | ss_cold_typ | well_low | 0.1309 to 0.5812 | | | no row |
-| osc | ss_cold_typ | well_min_v | 0.1309 to 0.5812 | well_min | at least -0.2 V | met |
-| osc | ff_hot_low | amp_start | 0.8719 to 0.9285 | | | no row |
-| osc | ff_hot_low | amp_steady | 0.682 to 0.7977 | | | no row |
-| osc | ff_hot_low | amp_v | 0.8719 to 0.9285 | | | no row |
-| osc | ff_hot_low | outp_max | 1.842 to 1.913 | | | no row |
-| osc | ff_hot_low | outp_min | 1.035 to 1.154 | | | no row |
-| osc | ff_hot_low | start_pct | 116.4 to 127.8 | osc_start | at least 90 % | met |
-| osc | ff_hot_low | swing_v | 0.6882 to 0.8777 | osc_swing | at least 0.76 V | missed |
-| osc | ff_hot_low | tail_margin_v | 0.1573 to 0.2198 | osc_tail_margin | at least 0.05 V | met |
+| osc | ss_cold_typ | tn_min | 0.3582 to 0.4484 | | | no row |
+| osc | ss_cold_typ | tp_min | 0.3553 to 0.4484 | | | no row |
+| osc | ss_cold_typ | well_low | 0.05109 to 0.4843 | | | no row |
+| osc | ss_cold_typ | well_min_v | 0.05109 to 0.4843 | well_min | at least -0.2 V | met |
+| osc | ff_hot_low | amp_start | 0.8329 to 0.9449 | | | no row |
+| osc | ff_hot_low | amp_steady | 0.6913 to 0.7987 | | | no row |
+| osc | ff_hot_low | amp_v | 0.8329 to 0.9449 | | | no row |
+| osc | ff_hot_low | outp_max | 1.847 to 1.914 | | | no row |
+| osc | ff_hot_low | outp_min | 1.032 to 1.148 | | | no row |
+| osc | ff_hot_low | start_pct | 118.3 to 120.7 | osc_start | at least 90 % | met |
+| osc | ff_hot_low | swing_v | 0.6995 to 0.8815 | osc_swing | at least 0.76 V | missed |
+| osc | ff_hot_low | tail_margin_v | 0.1227 to 0.2135 | osc_tail_margin | at least 0.05 V | met |
 | osc | ff_hot_low | tail_vdsat_v | 0.1649 | | | no row |
-| osc | ff_hot_low | tn_min | 0.3252 to 0.3847 | | | no row |
-| osc | ff_hot_low | tp_min | 0.3222 to 0.3846 | | | no row |
-| osc | ff_hot_low | well_low | 0.1014 to 0.5402 | | | no row |
-| osc | ff_hot_low | well_min_v | 0.1014 to 0.5402 | well_min | at least -0.2 V | met |
-| osc | ss_hot_bcs | amp_start | 0.7184 to 0.7774 | | | no row |
-| osc | ss_hot_bcs | amp_steady | 0.4861 to 0.6944 | | | no row |
-| osc | ss_hot_bcs | amp_v | 0.7184 to 0.7774 | | | no row |
-| osc | ss_hot_bcs | outp_max | 1.837 to 1.945 | | | no row |
-| osc | ss_hot_bcs | outp_min | 1.206 to 1.354 | | | no row |
-| osc | ss_hot_bcs | start_pct | 111.9 to 147.9 | osc_start | at least 90 % | met |
-| osc | ss_hot_bcs | swing_v | 0.4839 to 0.7389 | osc_swing | at least 0.76 V | missed |
-| osc | ss_hot_bcs | tail_margin_v | 0.1852 to 0.2083 | osc_tail_margin | at least 0.05 V | met |
+| osc | ff_hot_low | tn_min | 0.2876 to 0.3784 | | | no row |
+| osc | ff_hot_low | tp_min | 0.2882 to 0.3784 | | | no row |
+| osc | ff_hot_low | well_low | -0.02948 to 0.3938 | | | no row |
+| osc | ff_hot_low | well_min_v | -0.02948 to 0.3938 | well_min | at least -0.2 V | met |
+| osc | ss_hot_bcs | amp_start | 0.6482 to 0.7846 | | | no row |
+| osc | ss_hot_bcs | amp_steady | 0.5156 to 0.696 | | | no row |
+| osc | ss_hot_bcs | amp_v | 0.6482 to 0.7846 | | | no row |
+| osc | ss_hot_bcs | outp_max | 1.852 to 1.946 | | | no row |
+| osc | ss_hot_bcs | outp_min | 1.203 to 1.338 | | | no row |
+| osc | ss_hot_bcs | start_pct | 112.7 to 126.8 | osc_start | at least 90 % | met |
+| osc | ss_hot_bcs | swing_v | 0.5143 to 0.7425 | osc_swing | at least 0.76 V | missed |
+| osc | ss_hot_bcs | tail_margin_v | 0.1583 to 0.205 | osc_tail_margin | at least 0.05 V | met |
 | osc | ss_hot_bcs | tail_vdsat_v | 0.1672 | | | no row |
-| osc | ss_hot_bcs | tn_min | 0.3538 to 0.3755 | | | no row |
-| osc | ss_hot_bcs | tp_min | 0.3524 to 0.3754 | | | no row |
-| osc | ss_hot_bcs | well_low | 0.1172 to 0.546 | | | no row |
-| osc | ss_hot_bcs | well_min_v | 0.1172 to 0.546 | well_min | at least -0.2 V | met |
-| osc | ff_cold_wcs | amp_start | 1.199 to 1.266 | | | no row |
-| osc | ff_cold_wcs | amp_steady | 0.8167 to 0.9139 | | | no row |
-| osc | ff_cold_wcs | amp_v | 1.199 to 1.266 | | | no row |
-| osc | ff_cold_wcs | outp_max | 2.347 to 2.402 | | | no row |
-| osc | ff_cold_wcs | outp_min | 1.35 to 1.491 | | | no row |
-| osc | ff_cold_wcs | start_pct | 138.4 to 147.1 | osc_start | at least 90 % | met |
-| osc | ff_cold_wcs | swing_v | 0.8563 to 1.051 | osc_swing | at least 0.76 V | met |
-| osc | ff_cold_wcs | tail_margin_v | 0.3682 to 0.5848 | osc_tail_margin | at least 0.05 V | met |
+| osc | ss_hot_bcs | tn_min | 0.3255 to 0.3718 | | | no row |
+| osc | ss_hot_bcs | tp_min | 0.3262 to 0.3722 | | | no row |
+| osc | ss_hot_bcs | well_low | 0.06119 to 0.4914 | | | no row |
+| osc | ss_hot_bcs | well_min_v | 0.06119 to 0.4914 | well_min | at least -0.2 V | met |
+| osc | ff_cold_wcs | amp_start | 1.217 to 1.291 | | | no row |
+| osc | ff_cold_wcs | amp_steady | 0.8194 to 0.9151 | | | no row |
+| osc | ff_cold_wcs | amp_v | 1.217 to 1.291 | | | no row |
+| osc | ff_cold_wcs | outp_max | 2.35 to 2.403 | | | no row |
+| osc | ff_cold_wcs | outp_min | 1.347 to 1.486 | | | no row |
+| osc | ff_cold_wcs | start_pct | 141 to 148.8 | osc_start | at least 90 % | met |
+| osc | ff_cold_wcs | swing_v | 0.8642 to 1.055 | osc_swing | at least 0.76 V | met |
+| osc | ff_cold_wcs | tail_margin_v | 0.3042 to 0.576 | osc_tail_margin | at least 0.05 V | met |
 | osc | ff_cold_wcs | tail_vdsat_v | 0.1338 | | | no row |
-| osc | ff_cold_wcs | tn_min | 0.5089 to 0.7186 | | | no row |
-| osc | ff_cold_wcs | tp_min | 0.502 to 0.7187 | | | no row |
-| osc | ff_cold_wcs | well_low | -0.04855 to 0.4851 | | | no row |
-| osc | ff_cold_wcs | well_min_v | -0.04855 to 0.4851 | well_min | at least -0.2 V | met |
+| osc | ff_cold_wcs | tn_min | 0.4422 to 0.7098 | | | no row |
+| osc | ff_cold_wcs | tp_min | 0.438 to 0.7097 | | | no row |
+| osc | ff_cold_wcs | well_low | -0.2354 to 0.2908 | | | no row |
+| osc | ff_cold_wcs | well_min_v | -0.2354 to 0.2908 | well_min | at least -0.2 V | missed |
 
-19 rows missed, not printed or not run.
+20 rows missed, not printed or not run.

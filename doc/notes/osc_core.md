@@ -64,3 +64,5 @@ Once the sequencer released HOLD before OSC_EN (sequencer notes), the pre-drop h
 | 20 (and M15, M16 at 20) | 40 | 727 | 772 | 805 | 662 | 1.216 |
 
 Widening the devices that pull the chosen side to VSS (last row) makes it worse, since they deepen the first lobe. M24 and M25 are now 40 um in four 10 um fingers, as tall as M15 and M16 so that they share the injection row, and the clamps 80 um in eight fingers. In these pulse runs the well stayed above 0.2 V. The osc bench, which starts from idle with VTUNE at both ends of its window, gives a lower well with the wider clamps: -0.166 V at ff_cold (against 0.01 V before), -0.031 V at tt, 0.051 V at ss_cold and 0.057 V at ss_hot, all above the -0.2 V limit (signoff sim osc at each corner, extracted core).
+
+At the crossing of ff MOS, 2.75 V, 0 C and wcs passives (make crossings, schematic of osc_core) the osc bench gives a well minimum of -0.235 V with the 80 um clamps, below the -0.2 V limit; before the change it was met there. A clamp of 40 um (spread 1.076 in the table above) would raise the common mode; it was not tried at that crossing. The case stands in the crossings row of the pending list.
