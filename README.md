@@ -32,7 +32,7 @@ Figures from `signoff sim` runs of this tree, one bench at one corner each, with
 
 | Row (specification's limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| centre error after the macro's own calibration, whole circuit (4 %) | not yet run in this tree | not yet run in this tree | 7.90 % (band 0, code 7) | not yet run in this tree |
+| centre error after the macro's own calibration, whole circuit (4 %) | 2.00 % (band 4, code 12) | 1.86 % (band 1, code 16) | 7.90 % (band 0, code 7) | 4.69 % (band 10, code 15) |
 | band and code found by the trim bench's search | 4, 9 | 1, 12 | 1, 25 | 10, 12 |
 | centre of the antenna current, four antennas (720 to 780 MHz) | 769 to 772 MHz | 775 to 776 MHz | 737 to 753 MHz | 723 to 726 MHz |
 | step between neighbouring codes at the one found (1.2 %) | 0.15 % | 0.12 % | 0.09 % | 0.14 % |
@@ -47,9 +47,9 @@ Figures from `signoff sim` runs of this tree, one bench at one corner each, with
 | oscillator tail margin over Vdsat, osc bench (50 mV) | 0.26 V | 0.20 V | 0.09 V | 0.41 V |
 | oscillator drain swing, peak to peak, osc bench | 0.70 V | 0.63 V | 0.71 V | 0.70 V |
 | lowest well voltage in a pulse, osc bench (-0.2 V) | -0.03 V | 0.05 V | 0.06 V | -0.17 V |
-| fine span f(31)/f(0), smallest band, bands bench (1.20) | timed out | timed out | 1.024 | timed out |
+| fine span f(31)/f(0), smallest band, bands bench (1.20) | 1.022 to 1.036 over the four corners (CI run of 09f2c47) | 1.022, the smallest (same run) | 1.024 | within 1.022 to 1.036 (same run) |
 
-The oscillator starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency, by an amount that depended on where in the oscillator's long injected first lobe the driver came on, and so on the corner. The sequencer now enables the driver ahead of the oscillator and cuts the injection as OSC_EN rises, and a stronger pre-drop in osc_core gives the first lobe about its running length, so the centre moves against the counted frequency by 1.07 between corners instead of 1.28, and one target count puts it inside 720 to 780 MHz at all four corners (design notes, pulse centre, eight attempts). cal_ctrl keeps a target count for each gain code (design review E4); codes 1 to 6 share code 7's, and code 0 aims 4 % higher. The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits. At ss_hot it found band 0 and code 7, where the trim bench's search on short runs found band 1 and code 25, and its pulses centre at 776 to 809 MHz, so selfcal stays open there (signoff sim system at ss_hot, 1 Gohm node shunts for the operating point). The bands bench at tt, ss_cold and ff_cold ran past its 30 minutes while twelve runs shared eight cores; its time-out is now 45 minutes.
+The oscillator starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency, by an amount that depended on where in the oscillator's long injected first lobe the driver came on, and so on the corner. The sequencer now enables the driver ahead of the oscillator and cuts the injection as OSC_EN rises, and a stronger pre-drop in osc_core gives the first lobe about its running length, so the centre moves against the counted frequency by 1.07 between corners instead of 1.28, and one target count puts it inside 720 to 780 MHz at all four corners (design notes, pulse centre, eight attempts). cal_ctrl keeps a target count for each gain code (design review E4); codes 1 to 6 share code 7's, and code 0 aims 4 % higher. The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits. At ss_hot it found band 0 and code 7, where the trim bench's search on short runs found band 1 and code 25, and its pulses centre at 776 to 809 MHz, so selfcal stays open there; at ff_cold the pulses centre at 715 to 719 MHz, 4.69 % low. The figures of that row come from the clean-clone CI run of commit 09f2c47 (the same ss_hot figure came from a signoff sim run before it); the system bench now puts 1 Gohm shunts on every node for its operating point. The bands bench at tt, ss_cold and ff_cold ran past its 30 minutes while twelve runs shared eight cores; its time-out is now 45 minutes.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
