@@ -24,10 +24,17 @@ set band_weights {1 2 4 8}
 set band_nodes shared
 
 # these are drawn with a fixed finger count, the others follow the table
-foreach {device fingers} {pullup 1 well_switch 1 inject_wide 1 inject_narrow 4 band_pullup 1 \
-        equaliser 2 band_switch 2 clamp 8} {
+foreach {device fingers} {pullup 1 well_switch 1 inject_wide 1 band_pullup 1 \
+        equaliser 2 band_switch 2} {
     if {[dict get $size $device nf] != $fingers} {
         error "$device is drawn with $fingers finger(s), not [dict get $size $device nf]"
+    }
+}
+# the pre-drop devices and the clamps end on a strip of the same kind at both
+# sides, which their rails rely on, so their finger counts are even
+foreach device {inject_narrow clamp} {
+    if {[dict get $size $device nf] % 2} {
+        error "$device is drawn with an even finger count, not [dict get $size $device nf]"
     }
 }
 
