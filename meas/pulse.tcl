@@ -16,12 +16,23 @@ proc pulse::read {file {index 0}} {
     if {![string is integer -strict $index] || $index < 0} {
         error "bad vector index '$index'"
     }
-    if {![file isfile $file]} {
+    if {[file isdirectory $file]} {
+        error "$file: a folder, not a file"
+    }
+    if {![file exists $file]} {
         error "$file: no such file"
+    }
+    if {![file isfile $file]} {
+        error "$file: not a regular file"
     }
     set channel [open $file r]
     set text [::read $channel]
     close $channel
+
+    # wrdata ends every line, so a last line without one was cut while being written
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        error "$file: last line has no newline, the record was cut"
+    }
 
     set t {}
     set y {}
@@ -273,6 +284,21 @@ proc pulse::worst_offset {values target} {
         }
     }
     return $worst
+}
+
+# largest over smallest, less one, in percent
+proc pulse::spread_pct {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    foreach value $values {
+        if {!($value > 0)} {
+            error "spread of a value that is not positive: $value"
+        }
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    return [expr {100.0 * ($high / $low - 1.0)}]
 }
 
 proc pulse::spread_db {values} {

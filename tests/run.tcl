@@ -105,6 +105,17 @@ case ring_peak_window {
 case cut_file_fails {
     fails {pulse::read [case_file burst_cut.txt]}
 }
+case cut_exponent_fails {
+    fails {pulse::read [case_file burst_cut_exponent.txt]}
+}
+case folder_fails {
+    if {![catch {pulse::read [case_file ""]} message]} {
+        error "no error for a folder"
+    }
+    if {![string match "*not a file*" $message]} {
+        error "message '$message' does not say that it is not a file"
+    }
+}
 case short_record_fails {
     set short [pulse::read [case_file burst_short.txt]]
     fails {pulse::spectrum $short 0 12e-9}
@@ -154,6 +165,16 @@ case spread_db_both_orders {
     near spread [pulse::spread_db {-4.0 1.0}] [expr {20.0 * log10(4.0)}] 1e-9
     near spread [pulse::spread_db {1.0 -4.0}] [expr {20.0 * log10(4.0)}] 1e-9
 }
+case spread_pct_both_orders {
+    near spread [pulse::spread_pct {760.0 745.0 748.0}] [expr {100.0 * (760.0 / 745.0 - 1.0)}] 1e-9
+    near spread [pulse::spread_pct {748.0 745.0 760.0}] [expr {100.0 * (760.0 / 745.0 - 1.0)}] 1e-9
+    near spread [pulse::spread_pct {750.0}] 0.0 1e-12
+}
+case spread_pct_bad_values_fail {
+    fails {pulse::spread_pct {}}
+    fails {pulse::spread_pct {750.0 0.0}}
+    fails {pulse::spread_pct {-750.0 745.0}}
+}
 case spread_db_zero_fails {
     fails {pulse::spread_db {1.0 0.0}}
 }
@@ -182,6 +203,12 @@ case command_tail {
 }
 case command_cut_file_fails {
     lassign [command_line frequency [case_file burst_cut.txt] 0 12n] status figures output
+    if {!$status || [dict size $figures] > 0} {
+        error "exit status $status with '$output'"
+    }
+}
+case command_cut_exponent_fails {
+    lassign [command_line peak [case_file burst_cut_exponent.txt] 0 12n] status figures output
     if {!$status || [dict size $figures] > 0} {
         error "exit status $status with '$output'"
     }

@@ -87,6 +87,14 @@ puts $channel $header
 puts -nonewline $channel [string range $text 0 $cut]
 close $channel
 
+# cut inside the exponent of the last value, which still reads as a number
+set last [lindex $plain end]
+set channel [open [file join $out burst_cut_exponent.txt] w]
+puts $channel $header
+puts $channel [join [lrange $plain 0 end-1] \n]
+puts -nonewline $channel [string range $last 0 end-4]
+close $channel
+
 write burst_short.txt [lrange $plain 0 1800]
 
 set garbled $plain
