@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias osc_core tune_dac sequencer driver limiter divider level_up
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists ctrl test run review signoff clean
+.PHONY: all deps netlists ctrl test run pulse-plot review signoff clean
 
 all: netlists ctrl layout
 
@@ -27,11 +27,19 @@ deps:
 test:
 	tclsh tests/run.tcl
 
-# the whole circuit at tt: calibration from reset, then four bits; draws the first pulse
+# the whole circuit at tt: calibration from reset, then six bits; draws the first pulse into build/
 run: deps all
 	signoff sim signoff/hinpulse.toml system --corner tt
+	@mkdir -p build/img
 	tclsh doc/plot_pulse.tcl build/signoff/hinpulse.sim.system/spec/system/tt/antenna.txt \
-	  14.499u 14.53u doc/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
+	  19.699u 19.73u build/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
+
+# the README's pulse plot, redrawn from the system bench of a whole sign-off run
+# (signoff run signoff/hinpulse.toml or .ci/run); RECORD names another run's antenna.txt
+RECORD ?= build/signoff/hinpulse/spec/system/tt/antenna.txt
+pulse-plot:
+	tclsh doc/plot_pulse.tcl $(RECORD) 19.699u 19.73u doc/img/pulse_tt.png \
+	  "whole circuit at tt, first bit after calibration"
 
 # review runs too long for CI, at tt; review_tail reads the tail switches'
 # currents by device name, which only the schematic of osc_core keeps

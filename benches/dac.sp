@@ -6,7 +6,7 @@ hinpulse tune_dac: VTUNE at every code, string current, settling at the varactor
 vavdd avdd 0 {vdd}
 vbsup bsup 0 {vdd}
 ibias bsup ibias 5u
-xbias ibias vbn_osc vbn_drv vbn_dly vbn_lim bsup 0 bias
+xbias ibias osc_en drv_en vbn_osc vbn_drv vbn_dly vbn_lim bsup 0 bias
 
 * tune code at AVDD level, 1 kohm each; in the step run the code goes from 0
 * to 31 at 100 ns with 80 ps edges
@@ -40,6 +40,7 @@ vwell well_hold 0 0
 vinjp inj_p 0 0
 vinjn inj_n 0 0
 vosc osc_en 0 0
+vdrv drv_en 0 0
 veq eq 0 0
 vband band3 0 0
 xosc osc_en hold eq inj_p inj_n well_hold band3 band3 band3 band3 vtune vbn_osc outp outn bsup 0 osc_core
@@ -49,9 +50,11 @@ xosc osc_en hold eq inj_p inj_n well_hold band3 band3 band3 band3 vtune vbn_osc 
 * current than drawn (the bias and output values of the osc bench)
 .nodeset v(ibias)=0.8 v(vbn_osc)=0.8 v(vbn_drv)=0.8 v(vbn_dly)=0.8 v(vbn_lim)=0.8 v(outp)={vdd} v(outn)={vdd}
 
+* on an .option line, since reset drops options set inside the control block
+.option method=gear reltol=1e-4 rshunt=1e12
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e9
 save v(vtune) v(xosc.w) i(vavdd)
 
 * static transfer: 32 codes

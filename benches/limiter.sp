@@ -3,12 +3,11 @@ limiter edge count, gating, idle current and input load
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* limiter bias
+* limiter bias from the bias block on its own supply, hold strobes idle
 vbsup bsup 0 {vdd}
-ibias bsup vbn 5u
-xmbias vbn vbn 0 0 sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-cbias vbn 0 1p
-.nodeset v(vbn)=0.8
+ibias bsup ibias 5u
+xbias ibias 0 0 vbn_osc vbn_drv vbn_dly vbn bsup 0 bias
+.nodeset v(ibias)=0.9 v(vbn)=0.7
 
 * enables from the sequencer, 80 ps edges
 ven en_s 0 pwl(0 0 2n 0 2.08n {vdd} 65n {vdd} 65.08n 0)

@@ -1,4 +1,4 @@
-hinpulse osc_core: start, tail headroom, drain swing and well level from idle
+hinpulse osc_core: start, hold over a window, tail headroom, drain swing, well level and bias kick from idle
 
 .include $ROOT/spice/antenna.spice
 * neighbours as schematics, where a configuration does not list them as cells
@@ -9,16 +9,23 @@ hinpulse osc_core: start, tail headroom, drain swing and well level from idle
 
 .param b3=0 b2=0 b1=0 b0=0 c4=1 c3=1 c2=1 c1=1 c0=1 pol=1
 
+* strobe edges against OSC_EN, crossings at half AVDD, from the sequencer's
+* schematic at tt; the window values, the pulse run sets its own
+.param ton=3.04n hold_lead=343p well_lead=295p drv_lead=233p eq_lead=88p
+.param inj_lead=353p inj_lag=103p cnt_lag=2.05n width=1u load=1 count=1
+
 * supplies and bias
 vavdd avdd 0 {vdd}
 vbsup bsup 0 {vdd}
 ibias bsup ibias 5u
-xbias ibias vbn_osc vbn_drv vbn_dly vbn_lim avdd 0 bias
+xbias ibias osc_en drv_en vbn_osc vbn_drv vbn_dly vbn_lim avdd 0 bias
 
-* tail replica for Vdsat, same size and bias as M5 and M6 at a fixed drain; the
-* extracted core renumbers its devices, so the bench cannot read M5 itself, and
-* this size is edited together with osc_core's tails
-xrep rep vbn_osc 0 0 sg13_hv_nmos w=300u l=0.5u ng=30
+* tail replica for Vdsat, same size as M5 and M6 at a fixed drain, its gate
+* buffered from VBN_OSC so that it does not load the held line; the extracted
+* core renumbers its devices, so the bench cannot read M5 itself, and this size
+* is edited together with osc_core's tails
+erep rep_gate 0 vbn_osc 0 1
+xrep rep rep_gate 0 0 sg13_hv_nmos w=300u l=0.5u ng=30
 vrep rep 0 0.3
 
 * band and tune code at AVDD level, 1 kohm each
@@ -52,16 +59,19 @@ rc1n c1n_s code1_n 1k
 rc0n c0n_s code0_n 1k
 xdac code4 code3 code2 code1 code0 code4_n code3_n code2_n code1_n code0_n vtune avdd 0 tune_dac
 
-* strobes as the sequencer gives them for a calibration window: the bit rises
-* at 2 ns, OSC_EN 1 ns later; 300 ohm and 80 ps edges
-vhold hold_s 0 pwl(0 0 2n 0 2.08n {vdd})
-vwell well_s 0 pwl(0 0 2n 0 2.08n {vdd})
-vinjp injp_s 0 pwl(0 0 2n 0 2.08n {pol * vdd} 3n {pol * vdd} 3.08n 0)
-vinjn injn_s 0 pwl(0 0 2n 0 2.08n {(1 - pol) * vdd} 3n {(1 - pol) * vdd} 3.08n 0)
-vosc osc_s 0 pwl(0 0 3n 0 3.08n {vdd})
-veq eq_s 0 pwl(0 0 3n 0 3.08n {vdd})
-vdrv drv_s 0 pwl(0 0 2n 0 2.08n {vdd})
-vload load_s 0 {vdd}
+* strobes, 300 ohm and 80 ps edges
+vhold hold_s 0 pwl(0 0 {ton - hold_lead - 40p} 0 {ton - hold_lead + 40p} {vdd})
+vwell well_s 0 pwl(0 0 {ton - well_lead - 40p} 0 {ton - well_lead + 40p} {vdd})
+vinjp injp_s 0 pwl(0 0 {ton - inj_lead - 40p} 0 {ton - inj_lead + 40p} {pol * vdd}
++ {ton + inj_lag - 40p} {pol * vdd} {ton + inj_lag + 40p} 0)
+vinjn injn_s 0 pwl(0 0 {ton - inj_lead - 40p} 0 {ton - inj_lead + 40p} {(1 - pol) * vdd}
++ {ton + inj_lag - 40p} {(1 - pol) * vdd} {ton + inj_lag + 40p} 0)
+vosc osc_s 0 pwl(0 0 {ton - 40p} 0 {ton + 40p} {vdd} {ton + width - 40p} {vdd} {ton + width + 40p} 0)
+veq eq_s 0 pwl(0 0 {ton - eq_lead - 40p} 0 {ton - eq_lead + 40p} {vdd}
++ {ton + width - 110p} {vdd} {ton + width - 30p} 0)
+vdrv drv_s 0 pwl(0 0 {ton - drv_lead - 40p} 0 {ton - drv_lead + 40p} {vdd})
+vcnt cnt_s 0 pwl(0 0 {ton + cnt_lag - 40p} 0 {ton + cnt_lag + 40p} {count * vdd})
+vload load_s 0 {load * vdd}
 rhold hold_s hold 300
 rwell well_s well_hold 300
 rinjp injp_s inj_p 300
@@ -69,36 +79,40 @@ rinjn injn_s inj_n 300
 rosc osc_s osc_en 300
 req eq_s eq 300
 rdrv drv_s drv_en 300
+rcnt cnt_s cnt_en 300
 rload load_s load 300
 
 xosc osc_en hold eq inj_p inj_n well_hold band3 band2 band1 band0 vtune vbn_osc outp outn avdd 0 osc_core
 
-* next stages: the driver at top gain in calibration mode, with the antenna,
-* and the limiter with its counting gate closed
+* next stages as in the whole circuit: the driver at top gain with the antenna,
+* the limiter enabled by OSC_EN, and the wire loads on the drains
 xdrv outp outn drv_en load avdd avdd avdd vbn_drv antp antn avdd 0 driver
 xant antp antn antenna ca=4.5p la=6n
-vlim_en lim_s 0 pwl(0 0 2n 0 2.08n {vdd})
-rlim_en lim_s lim_en 300
-vcnt cnt_s 0 0
-rcnt cnt_s cnt_en 300
 vdvdd dvdd 0 {dvdd}
-xlim outp outn lim_en cnt_en vbn_lim clk avdd dvdd 0 limiter
+xlim outp outn osc_en cnt_en vbn_lim clk avdd dvdd 0 limiter
 cclk clk 0 10f
+xw_outp outp 0 cparasitic c=20f
+xw_outn outn 0 cparasitic c=20f
 
-* starting values, without which the operating point of some cases does not converge
+* starting values; with them every operating point converges by dynamic gmin stepping
 .nodeset v(ibias)=0.8 v(vbn_osc)=0.8 v(vbn_drv)=0.8 v(vbn_dly)=0.8 v(vbn_lim)=0.8 v(vtune)=1.95 v(xosc.w)=1.95 v(outp)={vdd} v(outn)={vdd}
+
+* options in the deck rather than the control block, since reset drops those set there
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e9
-save v(outp) v(outn) v(xosc.tp) v(xosc.tn) v(xosc.w)
+save v(outp) v(outn) v(xosc.tp) v(xosc.tn) v(xosc.w) v(vbn_osc)
 
 op
 let vdsat = @n.xrep.nsg13_hv_nmos[vdss]
 set vdsat = "$&vdsat"
 echo "tail_vdsat_v = $vdsat"
 
-* fastest band at code 31 and slowest at code 0, both polarities
+* OSC_EN crosses half AVDD at 3.04 ns; the start is read 0.3 to 0.7 ns later,
+* the window's end over the last 10 ns of 250, the pulse over the 2.5 ns bit.
+* case 0 is a calibration window at the fastest band and code 31, whose swing
+* is the smallest, followed by a pulse at the same band and code
 foreach case 0 1 2 3
   let fast = ($case lt 2)
   let pos = ($case eq 0) + ($case eq 2)
@@ -116,16 +130,23 @@ foreach case 0 1 2 3
   alterparam pol = $&pos
   echo "case $case: band $&band_bit x 15, code $&code_bit x 31, polarity $&pos"
   reset
-  tran 5p 20n
+
+  * a 10 ps maximum step halves the bench's cost; against 5 ps it moved the
+  * start amplitude by at most 0.6 % and the node minima by 1.4 mV at ff_cold
+  if $case eq 0
+    tran 10p 253.54n
+  else
+    tran 10p 20n
+  end
   let diff = v(outp) - v(outn)
   let mag = abs(diff)
   meas tran amp_start max mag from=3.34n to=3.74n
   meas tran amp_steady max mag from=10n to=20n
   meas tran outp_max max v(outp) from=10n to=20n
   meas tran outp_min min v(outp) from=10n to=20n
-  meas tran tp_min min v(xosc.tp) from=3.5n to=20n
-  meas tran tn_min min v(xosc.tn) from=3.5n to=20n
-  meas tran well_low min v(xosc.w) from=2n to=20n
+  meas tran tp_min min v(xosc.tp) from=3.5n
+  meas tran tn_min min v(xosc.tn) from=3.5n
+  meas tran well_low min v(xosc.w) from=2n
   let amp_v = amp_start
   let start_pct = 100 * amp_start / amp_steady
   let swing_v = outp_max - outp_min
@@ -135,6 +156,39 @@ foreach case 0 1 2 3
   echo "tail_margin_v = $&tail_margin_p"
   echo "tail_margin_v = $&tail_margin_n"
   print amp_v start_pct swing_v well_min_v
+  if $case eq 0
+    meas tran amp_end max mag from=243.34n to=253.34n
+    meas tran vbn_window avg v(vbn_osc) from=3.34n to=253.34n
+    let hold_pct = 100 * amp_end / amp_steady
+    set vbn_window = "$&vbn_window"
+    print hold_pct
+
+    * a 2.5 ns bit from idle: pulse strobes and LOAD low
+    alterparam hold_lead = 414p
+    alterparam well_lead = 366p
+    alterparam drv_lead = 305p
+    alterparam eq_lead = 89p
+    alterparam inj_lead = 389p
+    alterparam inj_lag = 106p
+    alterparam width = 2.465n
+    alterparam load = 0
+    alterparam count = 0
+    reset
+    tran 5p 5.64n
+    meas tran vbn_pulse avg v(vbn_osc) from=3.34n to=5.54n
+    let bias_offset_mv = 1000 * abs(vbn_pulse - $vbn_window)
+    print bias_offset_mv
+    alterparam hold_lead = 343p
+    alterparam well_lead = 295p
+    alterparam drv_lead = 233p
+    alterparam eq_lead = 88p
+    alterparam inj_lead = 353p
+    alterparam inj_lag = 103p
+    alterparam width = 1u
+    alterparam load = 1
+    alterparam count = 1
+  end
 end
+rusage
 .endc
 .end

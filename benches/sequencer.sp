@@ -2,14 +2,13 @@ sequencer strobe timing, blocking and idle current
 
 vavdd avdd 0 {vdd}
 
-* delay bias
+* delay bias from the bias block on its own supply, its hold strobes on the sequencer's outputs
 vbsup bsup 0 {vdd}
-ibias bsup vbn 5u
-xmbias vbn vbn 0 0 sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-cbias vbn 0 1p
+ibias bsup ibias 5u
+xbias ibias osc_en drv_en vbn_osc vbn_drv vbn vbn_lim bsup 0 bias
 
 * idle states, since the operating point does not converge at ss 0 C without them
-.nodeset v(vbn)=0.8 v(load)={vdd} v(osc_en)=0 v(hold)=0 v(drv_en)=0 v(cnt_en)=0 v(eq)=0
+.nodeset v(ibias)=0.9 v(vbn)=0.7 v(load)={vdd} v(osc_en)=0 v(hold)=0 v(drv_en)=0 v(cnt_en)=0 v(eq)=0
 
 * inputs at avdd level from level_up outputs, 80 ps edges
 vdin din_s 0 pwl(0 0 5n 0 5.08n {vdd} 7.5n {vdd} 7.58n 0

@@ -4,23 +4,25 @@ source [file join [file dirname [info script]] .. meas pulse.tcl]
 
 set data [pulse::read [file join $env(SIGNOFF_DIR) antenna.txt]]
 
-set blocked [pulse::peak $data 1.9e-6 2.05e-6]
-set blocked [expr {max($blocked, [pulse::peak $data 5.9e-6 6.05e-6])}]
+set blocked [pulse::peak $data 11.9e-6 12.05e-6]
+set blocked [expr {max($blocked, [pulse::peak $data 15.9e-6 16.05e-6])}]
 puts [format "blocked_ua = %.4g" [expr {$blocked * 1e6}]]
 
-set starts {14.5e-6 14.55e-6 14.6e-6 14.65e-6}
-set signs {1 -1 1 -1}
-set reference [dict create]
-set worst 0.0
+# bit starts of benches/system.sp: four at 1 MHz, then a pair 100 ns apart
+set starts {19.7e-6 20.7e-6 21.7e-6 22.7e-6 23.7e-6 23.8e-6}
+set signs {1 -1 1 -1 1 1}
+set centres {}
 set errors 0
-foreach start $starts sign $signs {
+foreach start $starts {
     set t0 [expr {$start - 1e-9}]
     set t1 [expr {$start + 40e-9}]
     set spectrum [pulse::spectrum $data $t0 $t1]
     set fc [expr {[dict get $spectrum fc_hz] / 1e6}]
     puts [format "fc_mhz = %.5g" $fc]
-    set worst [expr {max($worst, abs($fc - 750.0) / 7.5)}]
+    lappend centres $fc
 }
+set worst [pulse::worst_offset $centres 750.0]
+set spread [pulse::spread_pct $centres]
 
 # each pulse against the first, shifted onto its time base
 set first [lindex $starts 0]
@@ -39,4 +41,5 @@ foreach start [lrange $starts 1 end] sign [lrange $signs 1 end] {
     }
 }
 puts "symbol_errors = $errors"
-puts [format "fc_err_pct = %.4g" $worst]
+puts [format "fc_err_pct = %.4g" [expr {abs($worst - 750.0) / 7.5}]]
+puts [format "fc_spread_pct = %.4g" $spread]

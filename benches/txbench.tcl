@@ -157,7 +157,7 @@ proc txbench::core_mhz {band code} {
     variable runs
     set name "core[incr runs]"
     set lines [list "vavdd AVDD 0 {vdd}" "vdvdd DVDD 0 {dvdd}" "vbsup BSUP 0 {vdd}" "ibias BSUP IBIAS 5u" \
-        "xbias IBIAS VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD 0 bias"]
+        "xbias IBIAS OSC_EN DRV_EN VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD 0 bias"]
     foreach node {BAND3 BAND2 BAND1 BAND0} level [bits $band 4] {
         lappend lines [level_pin $node $level]
     }

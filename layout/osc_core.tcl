@@ -14,6 +14,7 @@ set size {
     inject_wide   {w 10  l 0.45 nf 1}
     inject_narrow {w 40  l 0.45 nf 4}
     clamp         {w 80  l 0.45 nf 8}
+    reset         {w 0.5 l 7}
     band_cap      {w 4.4 l 4.4}
     band_switch   {w 8   l 0.45 nf 2}
     band_pullup   {w 1   l 0.45 nf 1}
@@ -403,6 +404,26 @@ post 1 2 [expr {$inject_right - 0.18}] $inject_vss
 post 2 3 [expr {-$trunk_source}] $inject_drain
 post 2 3 $trunk_source $inject_drain
 set inject_bottom [expr {$inject_y - [row_half $wide]}]
+
+# clamp resets R5 (CLP) and R6 (CLN) mirrored in the middle of the injection row,
+# clamp heads down to the clamp rails, upper heads to their own ties and the row's
+set reset_cell [magic::gencell_makecell sg13g2::rhigh w [size_of reset w] l [size_of reset l] \
+    bar 0 doports 0]
+set reset_x 1.6
+set reset_head [expr {[size_of reset l] / 2.0 + 0.24}]
+set row_ring [expr {$inject_y + [row_half $wide] - 0.18}]
+foreach {name side clamp_strip} [list reset_p -1 [strip_x clamp_p [expr {$clamp_nf - 1}]] \
+        reset_n 1 [strip_x clamp_n 1]] {
+    set x [expr {$side * $reset_x}]
+    place $reset_cell $name $x $inject_y
+    set low [expr {$inject_y - $reset_head}]
+    rect metal2 [expr {min($x, $clamp_strip) - 0.19}] [expr {$low - 0.19}] \
+        [expr {max($x, $clamp_strip) + 0.19}] [expr {$low + 0.19}]
+    vwire 2 $clamp_strip $low $inject_clamp 0.38
+    set high [expr {$inject_y + $reset_head}]
+    rect metal2 [expr {$x - 0.2}] [expr {$high - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    vwire 1 $x $high $row_ring
+}
 
 # varactors MV1 (gate SP) and MV2 (gate SN) mirrored in one well W
 set varactor_finger [finger_of varactor]

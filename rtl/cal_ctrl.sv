@@ -26,7 +26,7 @@ module cal_ctrl #(
 
     typedef enum logic [1:0] {SETTLE, RUN, READ, DONE} phase_t;
 
-    localparam int SETTLE_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 8;
     localparam int RUN_CYCLES = 4;
     localparam int READ_CYCLES = 2;
 

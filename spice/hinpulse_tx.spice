@@ -3,7 +3,7 @@
 + CODE4 CODE3 CODE2 CODE1 CODE0 CAL_RUN DIV_RST TX_EN Q3 Q2 Q1 Q0 ANTP ANTN
 
 * bias
-xbias IBIAS VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD VSS bias
+xbias IBIAS OSC_EN DRV_EN VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD VSS bias
 
 * logic inputs up to AVDD
 xup_din DIN din_h din_hn DVDD AVDD VSS level_up

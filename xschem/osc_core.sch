@@ -86,6 +86,11 @@ T {near the running level; pre-drop 40 um} -760 360 0 0 0.2 0.2 {}
 T {and clamps 80 um reach it in the 0.3 ns} -760 380 0 0 0.2 0.2 {}
 T {between hold and osc_en, so the first} -760 400 0 0 0.2 0.2 {}
 T {lobe runs its normal length} -760 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -400 300 0 0 {name=R5 model=rhigh w=0.5u l=7u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=R6 model=rhigh w=0.5u l=7u m=1 b=0 body=VSS spiceprefix=X}
+T {clamp resets, about 20 kohm: CLP and CLN} -760 460 0 0 0.2 0.2 {}
+T {back under 10 mV 11 ns after the injection,} -760 480 0 0 0.2 0.2 {}
+T {under 50 uA while clamping} -760 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 250 0 1 {name=M7 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 250 0 0 {name=M8 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 350 0 1 {name=M5 l=0.5u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -376,3 +381,11 @@ N 2460 -550 2380 -550 {}
 N 2460 -250 2380 -250 {}
 N 2460 -580 2430 -580 {}
 N 2460 -280 2430 -280 {}
+N -180 220 -400 220 {}
+N -400 220 -400 270 {}
+N -400 330 -400 640 {}
+N -400 640 -300 640 {}
+N 980 220 1200 220 {}
+N 1200 220 1200 270 {}
+N 1200 330 1200 640 {}
+N 1000 640 1200 640 {}

@@ -5,6 +5,10 @@ module cal_ctrl_tb;
     localparam real REF_PERIOD = 62.5;
     localparam real COUNT_MHZ = 4.0;
 
+    // settling wait before a window: tune_dac and the varactor well settle
+    // within 345 ns at worst (dac bench), so eight REFCLK cycles leave margin
+    localparam int SETTLE_CYCLES = 8;
+
     // the targets and the band unit are the controller's own constants; the
     // target follows the gain code under test
     real DESIGN_UNIT;
@@ -73,7 +77,7 @@ module cal_ctrl_tb;
 
     always @(negedge DIV_RST) begin
         t_div_fall = $realtime;
-        if (RST_N && $realtime - t_div_rise < 16 * REF_PERIOD - EPS)
+        if (RST_N && $realtime - t_div_rise < SETTLE_CYCLES * REF_PERIOD - EPS)
             fail($sformatf("settling wait of %0.3f ns", $realtime - t_div_rise));
     end
 
@@ -82,8 +86,8 @@ module cal_ctrl_tb;
         windows++;
         if (TX_EN || CAL_DONE)
             fail("window after TX_EN");
-        if ($realtime - t_setting < 16 * REF_PERIOD - EPS)
-            fail("band or code changed less than 16 cycles before the window");
+        if ($realtime - t_setting < SETTLE_CYCLES * REF_PERIOD - EPS)
+            fail($sformatf("band or code changed less than %0d cycles before the window", SETTLE_CYCLES));
         if ($realtime - t_clock > EPS)
             fail("CAL_RUN rose off a REFCLK edge");
         #1;
