@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, and E1 to E5 come from a reading of the revised plan after that cut. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, with osc_core extracted from its layout and the other blocks from their schematics.
+The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, E1 to E5 come from a reading of the revised plan after that cut, F1 to F7 from a review of the design as built with osc_core drawn, and G1 to G5 from a reading of the repairs that F1 to F7 called for. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, with osc_core extracted from its layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -30,18 +30,18 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R4
      - A 20 mV kick on VBN_OSC makes a 2.5 ns pulse run at a lower tail current than a 250 ns window.
      - serious
-     - The tails switch through series devices; every VBN line has its own rppd and cap_cmim filter. VBN_OSC still rises by 10 mV when the tails start, because their drains rest at 0 V and jump through the gate-drain capacitance, so a pulse runs at 4.3 % more tail current than the average of a window at tt. Open.
-     - make review (review_tail, row tail_in_pulse, open)
+     - The tails switch through series devices, and VBN_OSC is held through each burst by a switch with the decoupling capacitor on the held side (F2, G2).
+     - osc bench (row osc_bias_offset)
    * - R5
      - The search runs on the model, so model error adds to the centre error.
      - serious
-     - The model will take its tuning curve from the transistor sweeps of the same corner. The model is not built; trim searches on short transistor runs until it is. At tt that search found band 2, code 7, while the whole circuit's own calibration found band 2, code 11, because a 250 ns window also counts the slow first cycles (R3); both put the pulse centre within 1.4 % of 750 MHz.
+     - The model will take its tuning curve from the transistor sweeps of the same corner. The model is not built, and trim and gain search on short transistor runs until it is; the whole circuit's own calibration is judged by the system bench.
      - model bench, not built; listed in signoff/pending
    * - R6
      - The whole circuit with 2 us of oscillation may take hours a corner.
      - serious
-     - No forced step, maximum step 200 ps, reltol 1e-3 in the system bench, only the antenna and controller nodes saved.
-     - CPU time of the system bench, recorded in the README (2642 s at tt, 2997 s at ff_cold, one thread each)
+     - Only the antenna, the bias line and the controller's outputs are saved, the settling wait is eight REFCLK cycles, and the maximum step is 1 ns, which acts only while idle (F7).
+     - CPU time of every bench, recorded in the README from the last CI run
    * - R7
      - With EQ and HOLD ending the window, the limiter rests at mid-rail and the divider state is lost before the read.
      - serious
@@ -122,3 +122,63 @@ The plan was reviewed before design work by readers who had no part in it and we
      - minor
      - The pair, the mirrors and the tail are sliced together in repeated instances (slices of 1, 1, 2 and 4 units).
      - bench driver at ss_hot (rows driver_pole and driver_pole_low, pending)
+   * - F1
+     - The pulses after calibration start from a state that no block bench set up: the clamp nodes CLP and CLN of the pre-drop had no discharge path, and the driver's MID floated while DRV_EN was low, so two bits 100 ns apart centred 6 % apart at ss_hot.
+     - serious
+     - CLP and CLN each have an rhigh of about 20 kohm to VSS (R5, R6, drawn in the injection row). MID has an idle rhigh divider at the ratio of the switched one, and a timer keeps the switched divider on for about 20 ns after DRV_EN falls. The whole-circuit bench dropped its 1 Gohm node shunts.
+     - system (row selfcal_spread: four bits at 1 MHz PRF and a pair 100 ns apart, every corner); driver bench (mid_pair_mv, mid_window_mv)
+   * - F2
+     - The 300 um tails rest in triode and kick VBN_OSC by 23 mV when OSC_EN rises, so a pulse and a window run different tail currents.
+     - serious
+     - VBN_OSC is held through a burst by a transmission gate between its filter and the tail gates, opened while OSC_EN is high, with 40 pF on the held side (G2).
+     - osc bench (row osc_bias_offset, every corner)
+   * - F3
+     - Mirrors of 10 um fingers or one wide finger on a 2 um diode carry 0.42 to 0.74 of their width ratio, moving about 10 % with corner.
+     - serious
+     - Each VBN line has its own diode in the finger width and length of its outputs, fed from an 8 um2 reference through a pMOS mirror. The finger error is gone (within 3 % with each drain at its diode's level), but the outputs' drains run 0.4 V below to 0.7 V above their diodes, and the output conductance of the 0.5 um hv nMOS leaves 11 to 32 % against the design currents. Open.
+     - bias bench (row bias_ratio, pending)
+   * - F4
+     - The specification asks for diode-connected nMOS loads, and osc_core has rppd loads.
+     - serious
+     - None yet. The loads stand on the pending list (osc_core_loads) until built as specified or shown out of reach. The attempt with isolated p-well loads after the mirror repair has not been made.
+     - pending list (osc_core_loads)
+   * - F5
+     - osc_start rose when the oscillator decayed; the osc bench's operating point needed the transient fallback; the sequencer, limiter and driver benches used private bias, ideal loads or behavioural sources.
+     - serious
+     - osc_start has an upper bound and the osc bench a row on the amplitude at the end of a 250 ns window; its options stand on an .option line, which reset keeps, and its operating points converge by gmin stepping. The sequencer and limiter benches use the bias block, and the driver bench is driven by osc_core extracted from its layout.
+     - osc bench (rows osc_start, osc_hold); sequencer, limiter and driver benches
+   * - F6
+     - One 1 um2 diode set every current, about 9 % at one sigma.
+     - minor
+     - An 8 um2 reference diode of 4 um length with a copy of the same size.
+     - driver bench (row driver_peak_mismatch, five samples at ss_hot)
+   * - F7
+     - CI needed about 850 CPU-minutes, and the system bench's settings ran the oscillator 0.7 to 1.0 % slow.
+     - serious
+     - The system bench runs at reltol 3e-4 with 1 Tohm shunts (0.15 % from reltol 1e-4 at 5 ps on a window), powers up from zero, waits eight REFCLK cycles before each window (sized from dac_settle) and steps at up to 1 ns while idle. Its CPU time and that of every bench are in the README. The whole still exceeds 240 CPU-minutes, mostly in the short-run searches of trim and gain, which the model replaces.
+     - README, CPU table; pending list (ci_budget)
+   * - G1
+     - A 16 um2 diode at 5 uA would make every mirror 16 times larger.
+     - serious
+     - The 8 um2 reference drives only a copy and a pMOS diode; each line's diode is sized with its outputs, so the tails keep their size. The block draws about 42 uA with IBIAS.
+     - power bench (row power); bias bench
+   * - G2
+     - With the capacitor on the filter side the held node is only the tail gates, and the kick is about 150 mV.
+     - serious
+     - The capacitor is on the held side, 40 pF on VBN_OSC (0.33 mV at ff_cold, where 30 pF gave 0.42 mV) and 30 pF on VBN_DRV.
+     - osc bench (row osc_bias_offset)
+   * - G3
+     - Tails in 2 um fingers would double the extracted core's device count.
+     - serious
+     - The tails keep their 10 um fingers and the VBN_OSC diode follows them; the extracted core has 243 devices.
+     - CPU table in the README
+   * - G4
+     - A window in front of every trim and gain pulse would cost 10 to 75 CPU-minutes a corner.
+     - serious
+     - trim and gain pulse from idle; the system bench checks pulses after calibration at every corner.
+     - system (row selfcal_spread)
+   * - G5
+     - The driver's tail units kick VBN_DRV by about 17 mV, so a bit soon after a window runs less tail current.
+     - minor
+     - VBN_DRV is held while DRV_EN is high, like VBN_OSC. The step after a window is gone (0.03 mV at worst), but the kick inside the bit still leaves the pulse mean 0.445 mV (tt) and 0.957 mV (ff_cold) from the window mean. Open.
+     - driver bench (row driver_bias_offset, pending)

@@ -64,3 +64,31 @@ With the committed mirrors the osc bench still meets its rows at every corner, b
 ## Slice enables slower than the bit
 
 The enables of slices 1 to 3 (a NAND of DRV_EN and the gain bit, then an 8/4 um inverter) drove 30, 60 and 120 um of tail switches, and at ss_hot the enable of slice 3 rose 0.5 to 0.8 ns after DRV_EN, so the driver's current came about 1.2 ns after OSC_EN. Each NAND and inverter is now sized for its load (inverters 12/4, 16/6 and 32/12 um), and slice 3 is on about 0.4 ns after DRV_EN at ss_hot (pulse notes, attempts on the sequence). The driver bench's rows are unchanged by this (ss_hot and ff_cold, schematic): peak 2.65 and 4.53 mA, pole 1.00 and 1.41 GHz, pole at code 0 0.89 and 1.19 GHz, steered share 67.5 and 64.5 %.
+
+## Mid-rail node carried charge from one pulse to the next
+
+MID had a DC path only through the switched divider, so with DRV_EN low it kept whatever the last pulse or window had left on it. Each bit lifts it, because the sourcing mirrors come on before the two-stage sinking path and the sinks stop first at turn-off. At tt MID rose from 0.89 V to about 1.19 V by the end of the bit and to about 1.44 V just after DRV_EN fell. In a scratch copy of the driver bench at tt (band 4, code 9, osc_core extracted, 100 ps maximum step, bits at 0, 100 ns and 1.1 us) the committed driver started its first bit with MID at 2.48 V from the operating point, the second at 1.83 V and the third at 1.75 V, and the two bits of the pair (one of each polarity) centred 0.9 % apart.
+
+MID now has two DC paths. An idle divider of two rhigh resistors (RST and RSB, about 1.5 uA) holds it at the ratio of the switched divider while DRV_EN is low. A timer keeps the switched divider on for about 20 ns after DRV_EN falls, so that MID is back at its level before the next bit. Its 0.3 pF capacitor is charged while DRV_EN is high and discharged through 90 kohm of rhigh, and five inverters turn the slow ramp into the two switch gates. Earlier cuts drove the divider switches through two or three inverters, and the slow edge opened one switch well before the other, which pulled MID 17 to 45 mV towards a rail at the end of the hold (ss_cold). The switched divider is on whenever DRV_EN is high, so a 250 ns window with LOAD high holds MID at the same level.
+
+The driver bench prints how far MID has moved for the second bit of a pair 100 ns apart (mid_pair_mv), how far the switched and idle levels differ (mid_window_mv) and the energy of the hold after a bit (mid_hold_pj). With the committed bias block and the first timer cut (two inverters, about 40 ns) MID started a pair within 2 mV at tt, and in the scratch run above the two bits of a pair then centred 0.02 % apart. The hold costs power, so the final timer is shorter. The power bench at tt (the bias block with its hold switches, the sequencer as it stood, osc_core extracted) gave 267 uW with the committed driver, 302 uW with a 30 ns hold and a 2 uA idle divider, and 291 uW with the final 20 ns hold and 1.5 uA, against the specification's 300 uW. With the final timer MID starts the second bit of a pair 25 to 97 mV above a bit from idle over the four corners (66 mV at ss_hot), where the 30 ns hold kept it within 5 to 47 mV. The design review (finding F1) gives centres of 755.3 and 757.2 MHz at ss_hot for MID at 0.8 and 1.2 V, so 66 mV moves a pulse centre by about 0.04 %.
+
+The idle divider costs about 1.5 uA (4 uW at tt) and the hold 14 to 18 pJ a bit, about 17 uW at 1 MHz PRF at tt. The driver's idle current therefore rises from about 0.05 nA to 1.0 to 1.9 uA, which the project's row on the driver's idle current (at most 0.1 uA) does not allow.
+
+## Driver bench driven by osc_core
+
+The driver bench took its inputs from behavioural sources at the levels of an older oscillator, 0.41 to 0.45 V of differential swing at the pair gates. It now runs osc_core, extracted from its layout, with the bias block, tune_dac, the limiter as the oscillator's other load and the strobes of one bit, at the band and code that the trim bench's search found at each corner (4 and 9 at tt, 1 and 12 at ss_cold, 1 and 25 at ss_hot, 10 and 12 at ff_cold). A 250 ns window at these codes counts 710 to 714 MHz. The mirror pole is measured as before, from a 650 ohm source at the gates' running common mode, with the oscillator disconnected by resistors that the AC runs switch from 1 mohm to 1 Tohm.
+
+| Figure | old bench, tt / ss_cold / ss_hot / ff_cold | new bench, tt / ss_cold / ss_hot / ff_cold |
+|---|---|---|
+| gate_pp_v | 0.44 / 0.41 / 0.45 / 0.43 | 0.68 / 0.59 / 0.60 / 0.75 |
+| steer_pct | 67.2 / 66.6 / 67.5 / 64.5 | 96.0 / 95.8 / 88.4 / 98.9 |
+| peak_ma | 3.60 / 2.94 / 2.66 / 4.53 | 6.33 / 5.09 / 4.23 / 8.55 |
+| pole_ghz | 1.19 / 1.12 / 1.00 / 1.41 | 1.19 / 1.12 / 1.00 / 1.41 |
+| energy_pj | 138.8 / 106.8 / 101.3 / 190.3 | 143.7 / 112.2 / 111.5 / 185.9 |
+| source_sat_v | | 0.158 / 0.068 / 0.047 / 0.257 |
+| bias_offset_mv | | 0.69 / 0.30 / 0.26 / 1.19 |
+
+The old bench ran the committed driver and bias block. The new bench ran the driver with the mid-rail hold, the bias block with its hold switches on VBN_OSC and VBN_DRV, and the committed osc_core extracted from its layout (signoff sim, one run a corner). The gate swing and the steered share follow the oscillator's tail current, which the bias block sets.
+
+With the oscillator's larger swing the sourcing mirror of slice 3 keeps less Vsd over its Vsdsat than the 71 mV that the old bench gave at ss_cold. Both dividers were set about 27 mV lower (RDB 10.5 um), which moved that margin at ss_cold from 45 to 50 mV and the sinking mirror's from 112 to 104 mV (driver bench, ss_cold, an earlier timer cut, committed bias block). The final driver keeps 48 mV at ss_cold and 36 mV at ss_hot with the committed bias block, and 68 and 47 mV with the reworked one, whose oscillator swings less (driver bench, schematic driver, osc_core extracted). The sinking mirror keeps 33 mV at ff_cold with the committed bias block.

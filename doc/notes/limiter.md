@@ -7,3 +7,7 @@ At high frequency the mirror output had no defined centre, and the hv pMOS down-
 ## Idle current after EN falls
 
 The diode loads drifted up over microseconds after EN fell, and about 2 uA still flowed 5 ns later. Small pMOS now park both loads and the mirror output at AVDD while EN is low.
+
+## Tail redrawn in the diode's finger
+
+MT1 was one 60 um finger on a 2 um diode and carried about half its width ratio. It is now 31 fingers of 2 um at 0.5 um on VBN_LIM, whose diode runs 2.5 uA in one such finger, so it carries about 75 uA at tt as before, and the bench takes VBN_LIM from the bias block instead of its own diode. Every limiter row is met at the four corners on the schematic: no missed or extra edges, CLK at most 0.7 mV while CNT_EN is low, idle current 111, 92, 110 and 123 nA at tt, ss_cold, ss_hot and ff_cold, and an input load change of at most 0.0007 fF.

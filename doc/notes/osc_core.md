@@ -66,3 +66,53 @@ Once the sequencer released HOLD before OSC_EN (sequencer notes), the pre-drop h
 Widening the devices that pull the chosen side to VSS (last row) makes it worse, since they deepen the first lobe. M24 and M25 are now 40 um in four 10 um fingers, as tall as M15 and M16 so that they share the injection row, and the clamps 80 um in eight fingers. In these pulse runs the well stayed above 0.2 V. The osc bench, which starts from idle with VTUNE at both ends of its window, gives a lower well with the wider clamps: -0.166 V at ff_cold (against 0.01 V before), -0.031 V at tt, 0.051 V at ss_cold and 0.057 V at ss_hot, all above the -0.2 V limit (signoff sim osc at each corner, extracted core).
 
 At the crossing of ff MOS, 2.75 V, 0 C and wcs passives (make crossings, schematic of osc_core) the osc bench gives a well minimum of -0.235 V with the 80 um clamps, below the -0.2 V limit; before the change it was met there. A clamp of 40 um (spread 1.076 in the table above) would raise the common mode; it was not tried at that crossing. The case stands in the crossings row of the pending list.
+
+## Clamp nodes charged from one pulse to the next
+
+The clamp nodes CLP and CLN of the pre-drop had no discharge path. Each injection and each calibration window left them charged, and they decayed over microseconds, so a pulse after a window or after another pulse started from a different pre-drop than a pulse from idle (design review, F1). No strobe is high while the core is idle, so a reset switch would have needed an inverter of its own. Each node now has an rhigh resistor to VSS instead, R5 and R6 (0.5 um by 7 um, about 20 kohm). During the injection the clamp node peaks at 0.95 V at ss_hot, so a resistor carries under 50 uA for a few hundred picoseconds.
+
+Two + pulses 100 ns apart, from idle, with the pulse strobes of the sequencer and LOAD low, were run at ss_hot on the extracted core (band 0, code 31), once as drawn and once with R5 and R6 taken out of the extracted netlist:
+
+| | CLP before pulse 1 | CLP before pulse 2 | first drain crossing after OSC_EN, pulse 1 and 2 | fourth crossing, pulse 1 and 2 |
+|---|---|---|---|---|
+| without R5 and R6 | 18.5 mV | 346 mV | 742.2 and 755.7 ps | 2718.8 and 2726.5 ps |
+| with R5 and R6 | 0.2 uV | 0.2 uV | 736.0 and 735.8 ps | 2715.8 and 2716.0 ps |
+
+With the resistors CLP is back under 10 mV 11 ns after the injection ends, and the two pulses are alike to 0.2 ps.
+
+R5 and R6 are drawn mirrored in the middle of the injection row, between the two clamps, each with its clamp head to the clamp rail on second metal and its other head to its own and the row's ties. DRC is clean and LVS matches (signoff/osc_core.toml). The extraction has 243 devices against 241 before: 205 MOS fingers, 32 MIM capacitors and 6 resistors.
+
+## Options lost at reset in the osc bench
+
+The osc bench set its integration method, reltol and rshunt with `option` in the control block and then ran each case after `reset`, which drops options set that way. Every case therefore solved its operating point without them. With the held bias line the operating point after `reset` at tt then failed through gmin stepping, source stepping and ngspice's transient fallback, while the same `op` before `reset` converged. The options now stand on a `.option` line of the deck. In the final runs at ss_cold and ss_hot all six operating points of the bench converged by dynamic gmin stepping, with no transient fallback. rshunt is 1e12 rather than 1e9, which had pulled the rhigh-fed well low.
+
+## Running swing once the bias line is held
+
+With the first bias block, the tails' release kicked VBN_OSC up by about 19 mV when OSC_EN rose, and the kick lasted through the 20 ns cases of the osc bench, so their running swing was taken at a raised tail current. With the bias block's hold switch in, VBN_OSC averaged over 10 to 20 ns fell from 0.749 to 0.736 V at tt, and the fastest band's swing fell from 0.687 to 0.570 V (old bench deck, extracted core, only the bias block exchanged). The 20 fF wire loads on the drains, which the bench now carries as the whole circuit does, take another 0.03 V. The swing row (0.76 V) is further away than before, and start_pct rises accordingly, because its denominator is the running amplitude.
+
+## Osc bench
+
+The bench now follows the sequencer's strobes instead of a 1 ns pre-drop: HOLD, WELL_HOLD, DRV_EN and the injection start 0.23 to 0.35 ns before OSC_EN, the injection ends 0.1 ns after it and CNT_EN rises 2.05 ns after it (sequencer schematic at tt, calibration window). The limiter is enabled by OSC_EN as in the whole circuit. Case 0 is a whole 250 ns calibration window from idle at the fastest band and code 31, where the swing is smallest, followed by a 2.5 ns pulse from idle with the pulse strobes and LOAD low at the same band and code. Cases 1 to 3 are 20 ns windows at the other polarity and the slowest band.
+
+| Figure | Meaning |
+|---|---|
+| hold_pct | differential amplitude over the last 10 ns of the window, against the largest over 10 to 20 ns |
+| bias_offset_mv | mean of VBN_OSC from 0.3 ns after OSC_EN to the end of the 2.5 ns bit, against its mean over the window from the same point, magnitude |
+
+The window and the 20 ns cases run at a 10 ps maximum step, the pulse at 5 ps. Against 5 ps the 10 ps step moved the start amplitude by 0.14 % at tt and by 0.57 % at ff_cold (fastest band), and the tail and well minima by at most 1.4 mV at ff_cold (20 ns runs of cases 0 and 2, extracted core), while it halves the bench's CPU time.
+
+Figures of the bench with R5 and R6 in the drawn core (signoff sim osc at each corner, osc_core extracted, the bias block's schematic with its hold switches, IBIAS 5 uA); where a figure comes from several cases, its range is given:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| amp_v (V) | 1.026 to 1.036 | 0.875 to 0.880 | 0.802 to 0.811 | 1.175 to 1.195 |
+| start_pct (%) | 163.6 to 197.4 | 141.1 to 165.4 | 127.8 to 169.8 | 185.6 to 218.3 |
+| hold_pct (%) | 99.98 | 99.99 | 99.97 | 99.97 |
+| swing_v (V) | 0.526 to 0.683 | 0.540 to 0.681 | 0.481 to 0.670 | 0.546 to 0.695 |
+| tail_margin_v (V) | 0.226 to 0.544 | 0.201 to 0.326 | 0.172 to 0.286 | 0.320 to 0.786 |
+| well_min_v, lowest (V) | -0.045 | 0.030 | 0.059 | -0.120 |
+| tail_vdsat_v (V) | 0.147 | 0.138 | 0.163 | 0.137 |
+| bias_offset_mv (mV) | 0.27 | 0.12 | 0.11 | 0.42 |
+| CPU time (min) | 4.9 | 5.6 | 5.2 | 5.6 |
+
+The oscillator starts and holds its amplitude through the window at every corner, and the well stays above -0.2 V. The running swing misses 0.76 V at every corner, by most at the fastest band.

@@ -55,3 +55,25 @@ The OSC_EN load in the testbench stays at 200 fF. A gate-charge run of the two 4
 The antenna-current centre moved against the counted frequency by corner, because the driver came on inside the oscillator's first lobe (pulse notes). DRV_EN shared HOLD_N with HOLD and WELL_HOLD, its 8/4 um inverter drove 150 fF, and it rose with OSC_EN; INJ_P and INJ_N fell through 1 um pull-downs, so the injection held the chosen source node 0.4 ns into the oscillation; and HOLD, three small stages after the fast bit, released the pull-ups only as OSC_EN rose, so the pre-drop had no time. DRV_EN now has a NOR of its own and a 24/10 um inverter, the injection pull-downs on OSC_EN are 6 um, and the fast-bit inverter, the HOLD NOR and the HOLD inverter are wider (6/3, 6/3 and 16/8 um). Seven attempts are in the pulse notes. The first built version also widened the DELAY3 inputs of the NORs, and the starved DELAY3 node then held DRV_EN on for 3.1 ns after OSC_EN (power at tt 243 against 176 uW), so those inputs are back at 2 and 1 um and the DELAY3 source went from 10 to 16 um.
 
 Sequencer bench after the change (signoff sim sequencer, schematic), ss_hot and ff_cold: every row met; set-up 1.33 to 1.36 ns at ss_hot and 0.93 to 1.01 ns at ff_cold, injection width 0.52 ns at ss_hot and 0.54 ns at ff_cold (at least 0.3), window error 0.10 and 0.010 ns (at most 0.15). The power bench at tt gives 184 uW (176 uW before the change).
+
+## Sources redrawn in the diode's finger
+
+The delay sources were single wide fingers on a 2 um diode and carried 0.42 to 0.57 of their width ratio, so every delay moved with the narrow-width effect as well as with the corner (bias notes). They are now 2 um fingers at 0.5 um on VBN_DLY, whose diode runs 2.5 uA in one such finger, and the bench takes VBN_DLY from the bias block instead of its own 1 pF diode. The first cut kept each source's tt current (MD3 33 fingers, MD10 26, MH3 10, MC3 and MC10 3) and gave, on the schematic, a set-up delay of 1.18 to 1.30 ns at tt and 1.45 to 1.53 ns at ss_hot (over the 1.5 ns limit), a width error of 0.09 ns at tt and a window error of 0.10 ns at tt and 0.13 ns at ff_cold. The narrow-width effect had made the old sources stronger at ss_hot than at tt, and that help is gone. MC10 had been 10 % wider than MC3 to even the window edges, and equal fingers lost that.
+
+| Attempt | Change | Result | Run |
+|---|---|---|---|
+| 1 | fingers as above | set-up 1.53 ns at ss_hot, window error 0.13 ns at ff_cold | full bench, four corners |
+| 2 | MD3 40 fingers, CC2 2.3 um square instead of 2.4 um | set-up 1.38 to 1.39 ns at ss_hot, window error 0.003 to 0.031 ns, but OSC_EN 0.05 to 0.09 ns longer than DIN | full bench, four corners |
+| 3 | as 2, MD10 28 fingers | every row met (table below) | full bench, four corners |
+
+All figures below come from the schematic with the bias block.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| width error (ns) | 0.004 | 0.037 | 0.006 | 0.026 | at most 0.15 |
+| set-up delay, three starts (ns) | 1.092 to 1.149 | 1.243 to 1.258 | 1.378 to 1.390 | 0.916 to 1.000 | 0.8 to 1.5 |
+| injection width (ns) | 0.52 | 0.48 | 0.59 | 0.54 | at least 0.3 |
+| window error (ns) | 0.003 | 0.014 | 0.029 | 0.031 | at most 0.15 |
+| OSC_EN fall after CNT_EN fall (ns) | 1.06 | 1.19 | 1.28 | 0.95 | at least 0.3 |
+| strobes moved while blocked | 0 | 0 | 0 | 0 | 0 |
+| static current (nA) | 15.0 | 15.1 | 18.9 | 12.6 | at most 100 |
