@@ -4,6 +4,8 @@ hinpulse is a sub-GHz impulse-radio UWB transmitter macro for an implantable chi
 
 The analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V), the divider and the controller run on DVDD (1.08 to 1.32 V), from 0 to 70 C. The bench supplies IBIAS (5 uA) and REFCLK.
 
+The oscillator's loads differ from the specification. It asks for diode-connected nMOS loads, and osc_core has rppd resistor loads with a common-mode rppd (design review D1 and F4). This is no waiver: it stands on the pending list as osc_core_loads until the loads are built as specified or shown out of reach.
+
 ```
  DIN POL GAIN[2:0]        REFCLK RST_N      CAL_DONE BAND[3:0] CODE[4:0]
    |   |    |                |     |                 ^      ^
@@ -23,37 +25,58 @@ The analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V), the divider and the 
  +--v------------------------v--------v--+  OUTP/OUTN  +-----+----+   ANTP
  |      osc_core (with BAND caps)        |------------>|  driver  |--------> antenna
  +---------------------------------------+             +----------+   ANTN
-        bias: IBIAS -> VBN_OSC, VBN_DRV, VBN_DLY, VBN_LIM (to every block)
+        bias: IBIAS -> one diode a line -> VBN_OSC, VBN_DRV (held in a burst), VBN_DLY, VBN_LIM
 ```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| AVDD, DVDD | supply | 2.25 to 2.75 V, 1.08 to 1.32 V | analog and logic supplies |
+| VSS | ground | 0 V | ground and substrate tie of both domains |
+| IBIAS | input | AVDD | 5 uA reference current into the macro |
+| REFCLK | input | DVDD | 16 MHz reference clock |
+| RST_N | input | DVDD | asynchronous reset; calibration runs after its release, which must come at least 10 us after AVDD is up so that the held bias lines have charged |
+| DIN | input | DVDD | bit strobe, high for 2.5 ns for each pulse; blocked until CAL_DONE |
+| POL | input | DVDD | pulse polarity, stable from 1 ns before DIN rises until DIN falls |
+| GAIN[2:0] | input | DVDD | driver gain code, held while CAL_DONE is low |
+| CAL_DONE | output | DVDD | calibration finished, BAND and CODE valid |
+| BAND[3:0], CODE[4:0] | output | DVDD | capacitor band and tune code found by the search |
+| ANTP, ANTN | output | AVDD | antenna current |
 
 ## Results
 
-Figures from `signoff sim` runs of this tree, one bench at one corner each, with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. The centre, bandwidth and peak come from the trim bench, which searches on short transistor runs of the whole analog part in calibration mode, following the controller's rules and target count, and then runs transistor pulses at the band and code found. Rows that are not met at every corner stand in signoff/pending with their reasons.
+The figures come from the clean-clone CI run of commit 9fd22bf (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF FAIL: the whole-circuit bench's post script failed on every record, its run at ff_cold was stopped at its 90 minutes, and the polarity row missed at ss_cold. The post script was corrected and re-read the records of that run for the system rows below. The bench now runs at reltol 1e-3 (system notes), so its figures have not been measured at the settings committed. A row marked "missed" fails at that corner and stands in signoff/pending with its reason.
 
-| Row (specification's limit) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| centre error after the macro's own calibration, whole circuit (4 %) | 2.00 % (band 4, code 12) | 1.86 % (band 1, code 16) | 7.90 % (band 0, code 7) | 4.69 % (band 10, code 15) |
-| band and code found by the trim bench's search | 4, 9 | 1, 12 | 1, 25 | 10, 12 |
-| centre of the antenna current, four antennas (720 to 780 MHz) | 769 to 772 MHz | 775 to 776 MHz | 737 to 753 MHz | 723 to 726 MHz |
-| step between neighbouring codes at the one found (1.2 %) | 0.15 % | 0.12 % | 0.09 % | 0.14 % |
-| -10 dB bandwidth (450 MHz) | 606 to 608 MHz | 577 to 578 MHz | 954 to 975 MHz | 589 to 591 MHz |
-| peak antenna current, top gain (3 mA) | 5.25 to 5.49 mA | 4.00 to 4.19 mA | 2.85 to 3.14 mA | 7.79 to 8.23 mA |
-| current 5 ns after the bit, share of the peak (5 %) | 0.43 % | 0.72 % | 0.96 % | 0.13 % |
-| gain span over 8 codes (12 dB) | 18.4 dB | 19.1 dB | 18.3 dB | 19.2 dB |
-| smallest gain step (0 dB) | 1.06 dB | 1.11 dB | 0.96 dB | 1.19 dB |
-| centre at gain code 0, after a search at code 0 (720 to 780 MHz) | 767 MHz (band 3, code 12) | 681 MHz (0, 24) | 730 MHz (0, 31) | 742 MHz (8, 9) |
-| correlation of the two polarities, 10 mismatch samples (-0.9) | -0.996 at worst | -0.960 at worst | -0.971 at worst | -0.996 at worst |
-| average power, 1 MHz PRF, top gain (300 uW) | 184 uW | 154 uW | 138 uW | 248 uW |
-| oscillator tail margin over Vdsat, osc bench (50 mV) | 0.26 V | 0.20 V | 0.09 V | 0.41 V |
-| oscillator drain swing, peak to peak, osc bench | 0.70 V | 0.63 V | 0.71 V | 0.70 V |
-| lowest well voltage in a pulse, osc bench (-0.2 V) | -0.03 V | 0.05 V | 0.06 V | -0.17 V |
-| fine span f(31)/f(0), smallest band, bands bench (1.20) | 1.022 to 1.036 over the four corners (CI run of 09f2c47) | 1.022, the smallest (same run) | 1.024 | within 1.022 to 1.036 (same run) |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| centre error after the macro's own calibration, whole circuit | 4 % | 2.29 % (band 4, code 6) | 2.08 % (band 1, code 8) | 1.96 % (band 1, code 23) | not measured (time-out) |
+| spread of the six bits after calibration, whole circuit | 1 % | 0.10 % | 0.26 % | 1.66 %, missed | not measured (time-out) |
+| band and code found by the trim bench's search | | 4, 8 | 1, 11 | 1, 25 | 10, 11 |
+| centre of the antenna current, four antennas | 720 to 780 MHz | 772 to 774 MHz | 759 to 762 MHz | 746 to 757 MHz | 733 to 736 MHz |
+| step between neighbouring codes at the one found | 1.2 % | 0.15 % | 0.12 % | 0.09 % | 0.14 % |
+| -10 dB bandwidth | 450 MHz | 602 to 603 MHz | 644 to 648 MHz | 751 to 771 MHz | 592 to 594 MHz |
+| peak antenna current, top gain | 3 mA | 4.82 to 5.04 mA | 4.15 to 4.32 mA | 3.26 to 3.39 mA | 6.82 to 7.28 mA |
+| current 5 ns after the bit, share of the peak | 5 % | 0.18 % | 1.27 % | 1.16 % | 0.17 % |
+| gain span over 8 codes | 12 dB | 17.9 dB | 18.0 dB | 17.3 dB | 18.3 dB |
+| smallest gain step | 0 dB | 0.99 dB | 1.04 dB | 0.88 dB | 1.09 dB |
+| centre at gain code 0, after a search at code 0 | 720 to 780 MHz | 776 MHz | 792 MHz, missed | 799 MHz, missed | 745 MHz |
+| correlation of the two polarities, 10 mismatch samples | -0.9 | -0.984 at worst | -0.885 at worst, missed | -0.966 at worst | -0.996 at worst |
+| average power, 1 MHz PRF, top gain | 300 uW | 288.5 uW | | | |
+| oscillator tail margin over Vdsat, osc bench | 50 mV | 0.143 V | 0.105 V | 0.080 V | 0.246 V |
+| oscillator drain swing, peak to peak, osc bench | 0.76 V | 0.65 V, missed | 0.66 V, missed | 0.63 V, missed | 0.66 V, missed |
+| lowest well voltage, osc bench | -0.2 V | -0.06 V | 0.01 V | 0.04 V | -0.14 V |
+| held VBN_OSC, pulse mean against window mean | 0.4 mV | 0.18 mV | 0.07 mV | 0.06 mV | 0.31 mV |
+| held VBN_DRV, pulse mean against window mean | 0.4 mV | 0.45 mV, missed | 0.08 mV | 0.01 mV | 0.96 mV, missed |
+| mirror outputs against design current at their running drains, bias bench | 5 % | 20.8 %, missed | 13.2 %, missed | 11.4 %, missed | 31.7 %, missed |
+| driver idle current, MID divider included | 0.1 uA | 1.40 uA, missed | 1.04 uA, missed | 1.17 uA, missed | 1.88 uA, missed |
+| fine span f(31)/f(0), smallest band, bands bench | 1.20 | 1.022 to 1.036 over the four corners, missed | | | |
 
-The oscillator starts and runs at every corner: its diode loads were replaced by resistors (design review D1). The antenna current of a 2.5 ns pulse is centred above the counted oscillator frequency, by an amount that depended on where in the oscillator's long injected first lobe the driver came on, and so on the corner. The sequencer now enables the driver ahead of the oscillator and cuts the injection as OSC_EN rises, and a stronger pre-drop in osc_core gives the first lobe about its running length, so the centre moves against the counted frequency by 1.07 between corners instead of 1.28, and one target count puts it inside 720 to 780 MHz at all four corners (design notes, pulse centre, eight attempts). cal_ctrl keeps a target count for each gain code (design review E4); codes 1 to 6 share code 7's, and code 0 aims 4 % higher. The first row comes from the whole-circuit bench (system), which runs the analog part on transistors with the controller's RTL in Icarus, calibrates from reset through ten windows (CAL_DONE at 14.16 us) and then sends four bits. At ss_hot it found band 0 and code 7, where the trim bench's search on short runs found band 1 and code 25, and its pulses centre at 776 to 809 MHz, so selfcal stays open there; at ff_cold the pulses centre at 715 to 719 MHz, 4.69 % low. The figures of that row come from the clean-clone CI run of commit 09f2c47 (the same ss_hot figure came from a signoff sim run before it); the system bench now puts 1 Gohm shunts on every node for its operating point. The bands bench at tt, ss_cold and ff_cold ran past its 30 minutes while twelve runs shared eight cores; its time-out is now 45 minutes.
+The pulse centres after calibration now follow the trim bench's pulses from idle. Before the repairs of the design review of the drawn core (F1 to F7 and G1 to G5 in doc/design_review.rst), the clamp nodes of the pre-drop and the driver's MID carried charge from one pulse or window to the next, and at ss_hot the whole circuit's own calibration put its pulses at 776 to 809 MHz. The clamp nodes now reset through rhigh resistors, MID has an idle divider and a hold after each bit, and the VBN_OSC and VBN_DRV lines are held through each burst, so a pulse runs the same tail current as a calibration window. At ss_hot the positive and negative bits still centre 1.6 % apart, which the spread row does not allow.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
-The plot is drawn by `make run` (doc/plot_pulse.tcl) from the whole-circuit run at tt.
+The plot is drawn by `make pulse-plot` (doc/plot_pulse.tcl) from the system bench's record of a whole sign-off run; the one shown comes from the CI run of 9fd22bf at tt.
 
 ## Layout
 
@@ -67,12 +90,35 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KL
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists every schematic, builds the controller, runs the whole circuit at tt from reset through its own calibration and four bits, prints the band, code and pulse figures, and draws doc/img/pulse_tt.png |
+| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run takes 60 to 90 minutes of one core |
 | `make test` | tests of the Tcl measurements (the last line reads 'N passed, N failed') |
+| `signoff sim signoff/hinpulse.toml BENCH --corner CORNER` | one bench at one corner (for example `osc`, `tt`), while designing |
 | `make layout` | draws osc_core in Magic from layout/osc_core.tcl into build/layout/osc_core.gds; `make layout-plot` redraws doc/img/osc_core_layout.png |
+| `make pulse-plot` | redraws doc/img/pulse_tt.png from a sign-off run's system record (RECORD=path) |
 | `make crossings` | each block bench once at the four crossings of the specification's ranges (outside CI), written to doc/crossings.md |
 | `signoff run signoff/hinpulse.toml` | every bench at every corner, against the specification's rows |
 | `.ci/run` | what CI runs: build from source, `make test`, then the sign-off of every configuration in signoff/ |
+
+## CPU time
+
+Minutes of one core for each bench and corner in the clean-clone CI run of 9fd22bf, taken from the first and last files of each run folder (every ngspice run is single-threaded, with eight to twelve runs sharing eight cores). Sample counts are included in their corner.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | Total |
+|---|---|---|---|---|---|
+| system | 86.8 | 71.6 | 63.5 | 90, stopped | 312 |
+| bands | 18.4 | 18.7 | 18.7 | 18.9 | 74.7 |
+| gain | 16.0 | 15.6 | 15.6 | 16.9 | 64.1 |
+| polarity (ten samples) | 12.6 | 11.9 | 12.0 | 13.9 | 50.5 |
+| driver (five samples at ss_hot) | 5.5 | 5.5 | 32.0 | 5.4 | 48.4 |
+| trim | 8.0 | 8.1 | 7.9 | 8.5 | 32.4 |
+| osc | 5.3 | 5.3 | 5.3 | 6.3 | 22.1 |
+| divider | 2.0 | 2.0 | 1.8 | 1.8 | 7.5 |
+| dac | 1.1 | 1.2 | 1.2 | 1.2 | 4.8 |
+| sequencer | 1.2 | 1.3 | 1.2 | 1.1 | 4.7 |
+| power, limiter, level_up, bias, ctrl | 1.3 | 0.2 | 0.2 | 0.2 | 2.0 |
+| all | | | | | about 623 |
+
+The whole CI run took 93 minutes up to the end of the hinpulse sign-off. The total is far above the 240 CPU-minutes that CI is budgeted at (pending item ci_budget).
 
 ## Layout of the project
 

@@ -8,7 +8,7 @@ Analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V). The divider and the logi
 
 | Block | Ports |
 |---|---|
-| bias | IBIAS VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD VSS |
+| bias | IBIAS OSC_EN DRV_EN VBN_OSC VBN_DRV VBN_DLY VBN_LIM AVDD VSS |
 | level_up | A Y Y_N DVDD AVDD VSS |
 | sequencer | DIN POL CAL TX_EN VBN_DLY OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD DRV_EN LOAD CNT_EN AVDD VSS |
 | osc_core | OSC_EN HOLD EQ INJ_P INJ_N WELL_HOLD BAND3 BAND2 BAND1 BAND0 VTUNE VBN OUTP OUTN AVDD VSS |
@@ -20,7 +20,16 @@ Analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V). The divider and the logi
 
 ## Bias lines
 
-IBIAS (5 uA) flows into one diode-connected sg13_hv_nmos in bias, W = 2 um, L = 0.5 um. Each VBN line is that diode's gate, filtered by an rppd and a cap_cmim for each block, so no line carries current. A block makes its own current with an sg13_hv_nmos of L = 0.5 um, at 2.5 uA for each um of width, and switches it with a series device, so the bias line sees no switching charge.
+IBIAS (5 uA) flows into a diode-connected sg13_hv_nmos of two 2 um x 4 um fingers (8 um2) in bias. A copy of the same size feeds a pMOS diode, and pMOS copies in its finger width feed one nMOS diode for each VBN line, drawn in the finger width and length of the devices that the line drives. Each line's diode is filtered by an rppd and a cap_cmim, so no line carries current. A block makes its current with sg13_hv_nmos of L = 0.5 um in the finger width of its line's diode, and switches it with a series device.
+
+| Line | Diode | Diode current | Outputs |
+|---|---|---|---|
+| VBN_OSC | one 10 um finger | 20 uA | osc_core M5 and M6, 30 fingers each, 600 uA |
+| VBN_DRV | one 2 um finger | 5 uA | driver tail units, 54 fingers each, 270 uA |
+| VBN_DLY | one 2 um finger | 2.5 uA | sequencer sources, 2.5 uA a finger |
+| VBN_LIM | one 2 um finger | 2.5 uA | limiter tail, 31 fingers, 77.5 uA |
+
+VBN_OSC and VBN_DRV are held through each burst: a transmission gate between the filter and the port opens while OSC_EN (or DRV_EN) is high, and the decoupling capacitor (40 pF and 30 pF) sits on the port's side, so the charge that the tails release as they leave triode stays a kick of a few millivolts and a pulse runs the same tail current as a calibration window. A 1 Mohm rhigh across each switch defines the held line in an operating point. The held lines take about 10 us to charge after AVDD comes up, so RST_N is released no earlier than 10 us after power-up.
 
 ## Strobes
 

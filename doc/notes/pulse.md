@@ -79,3 +79,7 @@ With the sequence of attempt 4 (same deck and settings):
 | peak (mA) | 0.71 | 1.37 | 2.12 | 2.78 | 3.58 | 4.22 | 4.99 | 5.64 |
 
 Codes 1 to 6 now lie within 0.5 % of code 7, and code 0 3.9 % below it. At gain code 0, at the band and code that the gain bench's search had found (5 and 24 at tt, 1 and 9 at ss_cold, 1 and 21 at ss_hot, 11 and 14 at ff_cold), the centre moved from 668 to 727 MHz at tt, from 811 to 807 at ss_cold, from 842 to 837 at ss_hot and from 621 to 675 at ff_cold.
+
+## Polarity at ss_cold after the bias repair
+
+With the bias lines repaired (one diode a line, VBN_OSC held through a burst, tails at 600 uA), the polarity bench at band 4, code 9 gave a correlation of -0.885 in mismatch sample 3 at ss_cold, against the specification's -0.9, and -0.940 to -0.970 in the other nine samples there; tt, ss_hot and ff_cold stayed at -0.966 or below (clean-clone CI run of 9fd22bf, extracted core). Before the repair the worst sample at ss_cold gave -0.960. The whole-circuit bench at ss_hot shows a related asymmetry after calibration: its positive bits centre at 752.2 to 753.1 MHz and its negative bits at 764.5 to 764.7 MHz. Neither has been traced yet. The tails now carry more current in a pulse than before at the slow corners, so the injection's lead over the pair's mismatch offset is smaller, and that is the first thing to check.

@@ -15,4 +15,22 @@ Runs of one 250 ns window from the operating point at ss_hot, each deck with an 
 | 3e-4 | 1 ns | 7 | 1 Tohm | 682.12 | -0.61 % | 183 |
 | 1e-3 | 1 ns | 1 | 1 Gohm | 680.95 | -0.78 % | 239 |
 
-A maximum step of 200 ps and 1 ns gave the same window frequency at reltol 3e-4, since the oscillation sets the step inside a window. The bench runs at reltol 3e-4 with a 1 ns maximum step. trtol is left at the 1 that the bridges force (the control variable xtrtol can raise it, and costs 0.6 % at 7). At reltol 1e-3 with 1 Tohm shunts the operating point of the tree before the repairs ended in NaN.
+A maximum step of 200 ps and 1 ns gave the same window frequency at reltol 3e-4, since the oscillation sets the step inside a window. The bench runs at reltol 3e-4 with a 1 ns maximum step. trtol is left at the 1 that the bridges force (the control variable xtrtol can raise it, and costs 0.6 % at 7; it takes whole numbers only, so it cannot go below 1). On the repaired tree (with the VBN_OSC diode still at 16.25 uA) the same window at ss_hot gave 683.60 MHz at reltol 1e-4 and 5 ps, 682.28 MHz at 3e-4 (-0.19 %) and 680.55 MHz at 1e-3 (-0.45 %).
+
+## Operating point with the controller's bridges
+
+On the repaired tree the whole-circuit deck's operating point converged at reltol 1e-3 with 1 Tohm shunts, but failed at 3e-4 and 5e-4 through gmin and source stepping, also with more iterations, a larger gmin, a looser vntol, no starting values, or the controller's undefined outputs driven to 0 instead of DVDD/2 (op-only copies of the deck at tt). A second operating point at 3e-4, started from the converged one at 1e-3, failed the same way. The analog part alone, with one XSPICE bridge but without the controller, converged at 1e-4. The bench therefore no longer takes an operating point: it ramps AVDD and DVDD from zero in 100 ns and starts the transient with uic, as the macro powers up. The held bias lines charge through their filters from a 20 uA or 5 uA diode current, and VBN_OSC had reached only 0.48 V of its 0.73 V 3 us after power-up (tt), so RST_N is released 10 us after power-up and the bench prints how far VBN_OSC moves from the release to the end of calibration (vbn_osc_drift_mv).
+
+## Run time at the four corners
+
+The clean-clone CI run of 9fd22bf ran the bench at reltol 3e-4. Its runs took 64 minutes at ss_hot (186,584 time points), 72 minutes at ss_cold (215,040) and 87 minutes at tt (240,489), with eight runs sharing eight cores, and the run at ff_cold was stopped at its 90 minutes. Of the time points at ss_cold, 86 % lie in the ten 250 ns windows (about 74 a cycle), 6.5 % in the 10 us power-up and 5 % in the six bits. A maximum step and shorter waits act only on the rest, so the bench now runs at reltol 1e-3, which took 30 % less CPU on the window study above, at the cost of 0.45 % in the window frequency against the 0.2 % aimed at. Its time-out is 110 minutes.
+
+The post script first failed at every corner: with steps of up to 1 ns while idle, the copy of a bit that it compares with the first began after the compared span. It now copies from 3.5 ns before each bit. Its figures on the records of that CI run:
+
+| corner | band, code | centres of the six bits (MHz) | fc_err_pct | fc_spread_pct | blocked (uA) | VBN_OSC drift over calibration (mV) |
+|---|---|---|---|---|---|---|
+| tt | 4, 6 | 766.4 to 767.1 | 2.29 | 0.10 | 0.87 | 0.37 |
+| ss_cold | 1, 8 | 763.6 to 765.6 | 2.08 | 0.26 | 0.91 | 2.00 |
+| ss_hot | 1, 23 | 752.2 to 764.7 | 1.96 | 1.66 | 0.55 | 2.31 |
+
+At ss_hot the positive bits centre at 752.2 to 753.1 MHz and the negative ones at 764.5 and 764.7 MHz, so the spread comes from the polarity rather than from what came before a bit; the second bit of the pair 100 ns apart centres 0.7 % above the first. VBN_OSC still moves by 2 mV at the slow corners between the release of RST_N and the end of calibration, so the 10 us wait does not fully charge the held line there.
