@@ -118,7 +118,7 @@ Minutes of one core for each bench and corner in the clean-clone CI run of 9fd22
 | power, limiter, level_up, bias, ctrl | 1.3 | 0.2 | 0.2 | 0.2 | 2.0 |
 | all | | | | | about 623 |
 
-The whole CI run took 93 minutes up to the end of the hinpulse sign-off. The total is far above the 240 CPU-minutes that CI is budgeted at (pending item ci_budget).
+The whole CI run took 99.5 minutes of wall time and 638 minutes of user CPU time, far above the 240 CPU-minutes that CI is budgeted at (pending item ci_budget).
 
 ## Layout of the project
 
