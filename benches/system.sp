@@ -39,8 +39,8 @@ xdut AVDD DVDD 0 IBIAS REFCLK RST_N DIN POL GAIN2 GAIN1 GAIN0 CAL_DONE
 + BAND3 BAND2 BAND1 BAND0 CODE4 CODE3 CODE2 CODE1 CODE0 ANTP ANTN hinpulse
 xant ANTP ANTN antenna ca=4.5p la=6n
 
-* The bench powers the macro up from zero (uic) rather than from an operating point,
-* which with the controller's bridges converges only at reltol 1e-3 (system notes).
+* The bench powers the macro up from zero (uic), as the macro starts; an operating point
+* with the controller's bridges converged at reltol 1e-3 only, and only tt was tried (system notes).
 
 .control
 set num_threads=1
