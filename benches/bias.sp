@@ -70,7 +70,7 @@ let i_mt1 = 77.5e-6
 
 op
 
-let err = vector(15)
+let err = vector(16)
 let err[0] = 100 * (@n.xm5.nsg13_hv_nmos[ids] / i_tail - 1)
 let err[1] = 100 * (@n.xm6.nsg13_hv_nmos[ids] / i_tail - 1)
 let err[2] = 100 * (@n.xmt0.nsg13_hv_nmos[ids] / i_unit - 1)
@@ -86,7 +86,7 @@ let err[11] = 100 * (@n.xmd10.nsg13_hv_nmos[ids] / i_md10 - 1)
 let err[12] = 100 * (@n.xmh3.nsg13_hv_nmos[ids] / i_mh3 - 1)
 let err[13] = 100 * (@n.xmc3.nsg13_hv_nmos[ids] / i_mc3 - 1)
 let err[14] = 100 * (@n.xmc10.nsg13_hv_nmos[ids] / i_mc10 - 1)
-let err_lim = 100 * (@n.xlt1.nsg13_hv_nmos[ids] / i_mt1 - 1)
+let err[15] = 100 * (@n.xlt1.nsg13_hv_nmos[ids] / i_mt1 - 1)
 let tail_err_pct = err[0]
 let unit_err_pct = err[2]
 let md3_err_pct = err[10]
@@ -94,15 +94,20 @@ let md10_err_pct = err[11]
 let mh3_err_pct = err[12]
 let mc3_err_pct = err[13]
 let mc10_err_pct = err[14]
-let mt1_err_pct = err_lim
+let mt1_err_pct = err[15]
 print tail_err_pct unit_err_pct md3_err_pct md10_err_pct mh3_err_pct mc3_err_pct mc10_err_pct mt1_err_pct
 
-let worst = vecmax(abs(err))
-if abs(err_lim) > worst
-  let worst = abs(err_lim)
-end
-let ratio_err_pct = worst
+let ratio_err_pct = vecmax(abs(err))
 print ratio_err_pct
+
+* supply current of the whole block, IBIAS included
+let bias_ua = -i(vavdd) * 1e6
+print bias_ua
+let tail_ua = @n.xm5.nsg13_hv_nmos[ids] * 1e6
+let unit_ua = @n.xmt0.nsg13_hv_nmos[ids] * 1e6
+let md3_ua = @n.xmd3.nsg13_hv_nmos[ids] * 1e6
+let mt1_ua = @n.xlt1.nsg13_hv_nmos[ids] * 1e6
+print tail_ua unit_ua md3_ua mt1_ua
 
 * the same outputs with their drains at their diode's level: finger and chain
 * error alone, without the output conductance at the running level
@@ -120,17 +125,5 @@ let m[6] = 100 * (@n.xmc10.nsg13_hv_nmos[ids] / i_mc10 - 1)
 let m[7] = 100 * (@n.xlt1.nsg13_hv_nmos[ids] / i_mt1 - 1)
 let match_err_pct = vecmax(abs(m[0,7]))
 print match_err_pct
-alterparam matched=0
-reset
-op
-
-* supply current of the whole block, IBIAS included
-let bias_ua = -i(vavdd) * 1e6
-print bias_ua
-let tail_ua = @n.xm5.nsg13_hv_nmos[ids] * 1e6
-let unit_ua = @n.xmt0.nsg13_hv_nmos[ids] * 1e6
-let md3_ua = @n.xmd3.nsg13_hv_nmos[ids] * 1e6
-let mt1_ua = @n.xlt1.nsg13_hv_nmos[ids] * 1e6
-print tail_ua unit_ua md3_ua mt1_ua
 .endc
 .end
