@@ -42,10 +42,18 @@ pulse-plot:
 	  "whole circuit at tt, first bit after calibration"
 
 # review runs too long for CI, at tt; review_tail reads the tail switches'
-# currents by device name, which only the schematic of osc_core keeps
+# currents by device name, which only the schematic of osc_core keeps;
+# review_after compares bits after a calibration window with bits from idle
+REVIEW_CORNERS := tt ss_cold ss_hot ff_cold
 review: all
 	signoff sim review/review.toml review_window --corner tt
 	signoff sim review/review.toml review_tail --corner tt --schematic
+	@mkdir -p build/review
+	for corner in $(REVIEW_CORNERS); do \
+	  signoff sim review/review.toml review_after --corner $$corner --samples 0 \
+	    > build/review/after_$$corner.log 2>&1 || status=1; \
+	  grep -E '^review_after|^row' build/review/after_$$corner.log; \
+	done; exit $${status:-0}
 
 signoff: all
 	signoff run signoff/hinpulse.toml

@@ -10,9 +10,31 @@ ra src a 200
 
 xdut a y y_n dvdd avdd 0 level_up
 
-* sequencer inputs
-cy y 0 20f
-cyn y_n 0 10f
+* next stage: the sequencer's din input, biased from the bias block on supplies of their own
+vssup ssup 0 {vdd}
+ibias ssup ibias 5u
+xbias ibias osc_en drv_en vbn_osc vbn_drv vbn_dly vbn_lim ssup 0 bias
+xseq y pol cal tx_en vbn_dly osc_en hold eq inj_p inj_n well_hold drv_en load cnt_en ssup 0 sequencer
+.nodeset v(ibias)=0.9 v(vbn_dly)=0.7 v(load)={vdd} v(osc_en)=0 v(hold)=0 v(drv_en)=0 v(cnt_en)=0 v(eq)=0
+
+* the other sequencer inputs at avdd level, tx_en high so the bit passes
+vtx tx_s 0 pwl(0 0 1n 0 1.08n {vdd})
+rtx tx_s tx_en 1k
+rpol pol 0 1k
+rcal cal 0 1k
+
+* wire loads, and the strobes' loads in osc_core, driver and limiter
+xw_y y 0 cparasitic c=15f
+xw_yn y_n 0 cparasitic c=5f
+xl_osc osc_en 0 cparasitic c=200f
+xl_eq eq 0 cparasitic c=25f
+xl_hold hold 0 cparasitic c=80f
+xl_well well_hold 0 cparasitic c=10f
+xl_drv drv_en 0 cparasitic c=150f
+xl_injp inj_p 0 cparasitic c=50f
+xl_injn inj_n 0 cparasitic c=50f
+xl_load load 0 cparasitic c=100f
+xl_cnt cnt_en 0 cparasitic c=10f
 
 .control
 set num_threads=1

@@ -76,18 +76,7 @@ proc review::extreme_offset {data t0 t1 reference} {
 }
 
 # band and code
-if {[llength $argv] == 2} {
-    lassign $argv band code
-} elseif {[llength $argv] == 0} {
-    set result [txbench::search $review::gain]
-    set band [dict get $result band]
-    set code [dict get $result code]
-} else {
-    puts stderr "usage: review_tail.tcl ?BAND CODE?"
-    exit 2
-}
-txbench::figure band $band
-txbench::figure code $code
+lassign [txbench::band_code $review::gain] band code
 
 # middle of the pulse, centred in OSC_EN high
 lassign [review::run $band $code pulse] tail enable count vbn

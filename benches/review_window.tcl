@@ -115,18 +115,7 @@ proc review::frequency {data t0 t1} {
 }
 
 # band and code
-if {[llength $argv] == 2} {
-    lassign $argv band code
-} elseif {[llength $argv] == 0} {
-    set result [txbench::search 7]
-    set band [dict get $result band]
-    set code [dict get $result code]
-} else {
-    puts stderr "usage: review_window.tcl ?BAND CODE?"
-    exit 2
-}
-txbench::figure band $band
-txbench::figure code $code
+lassign [txbench::band_code 7] band code
 
 set diffs {}
 foreach gain {0 7} {

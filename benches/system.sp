@@ -44,13 +44,12 @@ xant ANTP ANTN antenna ca=4.5p la=6n
 
 .control
 set num_threads=1
-* reltol 1e-3 runs a window 0.45 % slower than reltol 1e-4 at 5 ps, where 3e-4 gave 0.19 %,
-* but 3e-4 took more than 90 minutes at ff_cold (system notes); the bridges force trtol
-* to 1, and the maximum step acts only on the idle stretches
-option method=gear reltol=1e-3 rshunt=1e12
+* trapezoidal at reltol 1e-3, since 2e-3 ran a free window 0.39 % slow at ss_hot (system
+* notes); the bridges force trtol to 1, and the 4 ns step acts only on the idle stretches
+option method=trap reltol=1e-3 rshunt=1e12 klu
 save v(xant.a) v(xant.b) v(xdut.xtx.vbn_osc) v(CAL_DONE) v(BAND3) v(BAND2) v(BAND1) v(BAND0) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
-tran 20p 23.85u 0 1n uic
-rusage time
+tran 20p 23.85u 0 4n uic
+rusage everything
 let points = length(time)
 echo "time_points = $&points"
 let iant = (v(xant.a)-v(xant.b))/10

@@ -25,13 +25,13 @@ set worst [pulse::worst_offset $centres 750.0]
 set spread [pulse::spread_pct $centres]
 
 # each pulse against the first, shifted onto its time base; the copy reaches
-# 3 ns either side of the compared span, since idle steps run up to 1 ns
+# 8.5 ns either side of the compared span, since idle steps run up to 4 ns
 set first [lindex $starts 0]
 foreach start [lrange $starts 1 end] sign [lrange $signs 1 end] {
     set shift [expr {$start - $first}]
     set shifted [dict create t {} y {}]
     foreach time [dict get $data t] value [dict get $data y] {
-        if {$time >= $start - 3.5e-9 && $time <= $start + 42e-9} {
+        if {$time >= $start - 9e-9 && $time <= $start + 47.5e-9} {
             dict lappend shifted t [expr {$time - $shift}]
             dict lappend shifted y $value
         }

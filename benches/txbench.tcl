@@ -99,13 +99,33 @@ proc txbench::pin {node level} {
     return "v_$name ${name}_s 0 [expr {$level ? {{dvdd}} : 0}]\nr_$name ${name}_s $node 1k"
 }
 
-proc txbench::pins {band code gain tx_en} {
+proc txbench::setting_pins {band code gain} {
     set lines {}
     foreach node {BAND3 BAND2 BAND1 BAND0} level [bits $band 4] { lappend lines [pin $node $level] }
     foreach node {CODE4 CODE3 CODE2 CODE1 CODE0} level [bits $code 5] { lappend lines [pin $node $level] }
     foreach node {GAIN2 GAIN1 GAIN0} level [bits $gain 3] { lappend lines [pin $node $level] }
-    lappend lines [pin TX_EN $tx_en]
     return [join $lines \n]
+}
+
+proc txbench::pins {band code gain tx_en} {
+    return "[setting_pins $band $code $gain]\n[pin TX_EN $tx_en]"
+}
+
+# band and code from the command line, or from the search at the given gain
+proc txbench::band_code {gain} {
+    if {[llength $::argv] == 2} {
+        lassign $::argv band code
+    } elseif {[llength $::argv] == 0} {
+        set result [search $gain]
+        set band [dict get $result band]
+        set code [dict get $result code]
+    } else {
+        puts stderr "usage: [file tail $::argv0] ?BAND CODE?"
+        exit 2
+    }
+    figure band $band
+    figure code $code
+    return [list $band $code]
 }
 
 proc txbench::supplies {} {

@@ -390,13 +390,13 @@ N 80 2340 40 2340 {}
 C {lab_pin.sym} 40 2340 0 0 {name=l48 sig_type=std_logic lab=POL}
 N 120 2340 180 2340 {}
 C {lab_pin.sym} 180 2340 0 1 {name=l49 sig_type=std_logic lab=POL_N}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2080 0 0 {name=MI6 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2080 0 0 {name=MI6 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 520 2080 530 2080 {}
 N 530 2080 530 2000 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2180 0 0 {name=MI7 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2180 0 0 {name=MI7 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 520 2180 530 2180 {}
 N 530 2180 530 2000 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2280 0 0 {name=MI8 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2280 0 0 {name=MI8 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 520 2280 530 2280 {}
 N 530 2280 530 2000 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 2480 0 0 {name=MI3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -420,30 +420,31 @@ N 520 2340 1000 2340 {}
 N 520 2510 520 2760 {}
 N 720 2510 720 2760 {}
 N 920 2510 920 2760 {}
-N 480 2080 420 2080 {}
-N 420 2080 420 2480 {}
+N 480 2080 450 2080 {}
+C {lab_pin.sym} 450 2080 0 0 {name=l54 sig_type=std_logic lab=POL_N}
+N 420 2280 420 2480 {}
 N 420 2480 480 2480 {}
 N 420 2300 400 2300 {}
 C {lab_pin.sym} 400 2300 0 0 {name=l52 sig_type=std_logic lab=BITF_N}
 N 480 2180 450 2180 {}
 C {lab_pin.sym} 450 2180 0 0 {name=l53 sig_type=std_logic lab=OSC_EN}
-N 480 2280 450 2280 {}
-C {lab_pin.sym} 450 2280 0 0 {name=l54 sig_type=std_logic lab=POL_N}
+N 480 2280 420 2280 {}
 N 680 2480 660 2480 {}
 C {lab_pin.sym} 660 2480 0 0 {name=l55 sig_type=std_logic lab=OSC_EN}
 N 880 2480 860 2480 {}
 C {lab_pin.sym} 860 2480 0 0 {name=l56 sig_type=std_logic lab=POL_N}
 C {lab_pin.sym} 1000 2340 0 1 {name=l57 sig_type=std_logic lab=INJ_P}
-T {three pmos in series} 550 2020 0 0 0.2 0.2 {}
+T {three pmos in series, polarity at the top so the inner nodes rest at avdd} 550 2020 0 0 0.2 0.2 {}
+T {16 um, so the first lobe hardly moves with corner} 550 2040 0 0 0.2 0.2 {}
 T {6 um pull-downs on osc_en end the injection} 550 2800 0 0 0.2 0.2 {}
 T {as the tails start} 550 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2080 0 0 {name=MI12 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2080 0 0 {name=MI12 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 2080 1230 2080 {}
 N 1230 2080 1230 2000 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2180 0 0 {name=MI13 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2180 0 0 {name=MI13 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 2180 1230 2180 {}
 N 1230 2180 1230 2000 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2280 0 0 {name=MI14 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2280 0 0 {name=MI14 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 2280 1230 2280 {}
 N 1230 2280 1230 2000 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2480 0 0 {name=MI9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -467,15 +468,15 @@ N 1220 2340 1700 2340 {}
 N 1220 2510 1220 2760 {}
 N 1420 2510 1420 2760 {}
 N 1620 2510 1620 2760 {}
-N 1180 2080 1120 2080 {}
-N 1120 2080 1120 2480 {}
+N 1180 2080 1150 2080 {}
+C {lab_pin.sym} 1150 2080 0 0 {name=l62 sig_type=std_logic lab=POL}
+N 1120 2280 1120 2480 {}
 N 1120 2480 1180 2480 {}
 N 1120 2300 1100 2300 {}
 C {lab_pin.sym} 1100 2300 0 0 {name=l60 sig_type=std_logic lab=BITF_N}
 N 1180 2180 1150 2180 {}
 C {lab_pin.sym} 1150 2180 0 0 {name=l61 sig_type=std_logic lab=OSC_EN}
-N 1180 2280 1150 2280 {}
-C {lab_pin.sym} 1150 2280 0 0 {name=l62 sig_type=std_logic lab=POL}
+N 1180 2280 1120 2280 {}
 N 1380 2480 1360 2480 {}
 C {lab_pin.sym} 1360 2480 0 0 {name=l63 sig_type=std_logic lab=OSC_EN}
 N 1580 2480 1560 2480 {}
