@@ -125,8 +125,8 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - F1
      - The pulses after calibration start from a state that no block bench set up: the clamp nodes CLP and CLN of the pre-drop had no discharge path, and the driver's MID floated while DRV_EN was low, so two bits 100 ns apart centred 6 % apart at ss_hot.
      - serious
-     - CLP and CLN each have an rhigh of about 20 kohm to VSS (R5, R6, drawn in the injection row). MID has an idle rhigh divider at the ratio of the switched one, and a timer keeps the switched divider on for about 20 ns after DRV_EN falls. The whole-circuit bench dropped its 1 Gohm node shunts.
-     - system (row selfcal_spread: four bits at 1 MHz PRF and a pair 100 ns apart, every corner); driver bench (mid_pair_mv, mid_window_mv)
+     - CLP and CLN each have an rhigh of about 20 kohm to VSS (R5, R6, drawn in the injection row). MID has an idle rhigh divider at the ratio of the switched one, and a timer keeps the switched divider on for about 20 ns after DRV_EN falls. The whole-circuit bench dropped its 1 Gohm node shunts. The inner nodes of the injection gates also floated between bits and put the two polarities 1.6 % apart at ss_hot; the gates now take the polarity input at the supply, so the inner nodes rest at AVDD.
+     - system (row selfcal_spread: four bits at 1 MHz PRF and a pair 100 ns apart, every corner); driver bench (mid_pair_mv, mid_window_mv); make review (review_after, bits after a window against idle bits, every corner)
    * - F2
      - The 300 um tails rest in triode and kick VBN_OSC by 23 mV when OSC_EN rises, so a pulse and a window run different tail currents.
      - serious
@@ -135,7 +135,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - F3
      - Mirrors of 10 um fingers or one wide finger on a 2 um diode carry 0.42 to 0.74 of their width ratio, moving about 10 % with corner.
      - serious
-     - Each VBN line has its own diode in the finger width and length of its outputs, fed from an 8 um2 reference through a pMOS mirror. The finger error is gone (within 3 % with each drain at its diode's level), but the outputs' drains run 0.4 V below to 0.7 V above their diodes, and the output conductance of the 0.5 um hv nMOS leaves 11 to 32 % against the design currents. Open.
+     - Each VBN line has its own diode in the finger width and length of its outputs, fed from an 8 um2 reference through a pMOS mirror. The finger error is gone (within 3 % with each drain at its diode's level), but the outputs' drains run 0.4 V below to 0.7 V above their diodes, and the output conductance of the 0.5 um hv nMOS leaves 11 to 32 % against the design currents. Diodes whose drains are held at the outputs' level met the row at every corner but lowered the trim centre to 720.4 MHz at ff_cold, and wait for a retrimmed target count (bias notes). Open.
      - bias bench (row bias_ratio, pending)
    * - F4
      - The specification asks for diode-connected nMOS loads, and osc_core has rppd loads.
@@ -155,7 +155,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - F7
      - CI needed about 850 CPU-minutes, and the system bench's settings ran the oscillator 0.7 to 1.0 % slow.
      - serious
-     - The system bench runs at reltol 3e-4 with 1 Tohm shunts (0.15 % from reltol 1e-4 at 5 ps on a window), powers up from zero, waits eight REFCLK cycles before each window (sized from dac_settle) and steps at up to 1 ns while idle. Its CPU time and that of every bench are in the README. The whole still exceeds 240 CPU-minutes, mostly in the short-run searches of trim and gain, which the model replaces.
+     - The system bench runs trapezoidal integration at reltol 1e-3 with KLU and 1 Tohm shunts (0.19 % from reltol 1e-4 at 5 ps on a window at ss_hot), powers up from zero, waits eight REFCLK cycles before each window (sized from dac_settle) and steps at up to 4 ns while idle, about 36 to 43 CPU-minutes a corner. Its CPU time and that of every bench are in the README. The whole still exceeds 240 CPU-minutes, mostly in the short-run searches of trim and gain, which the model replaces.
      - README, CPU table; pending list (ci_budget)
    * - G1
      - A 16 um2 diode at 5 uA would make every mirror 16 times larger.
@@ -175,10 +175,10 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - G4
      - A window in front of every trim and gain pulse would cost 10 to 75 CPU-minutes a corner.
      - serious
-     - trim and gain pulse from idle; the system bench checks pulses after calibration at every corner.
-     - system (row selfcal_spread)
+     - trim and gain pulse from idle; the system bench checks pulses after calibration at every corner, and make review compares bits after a window with idle bits at every corner (0.21 to 0.49 %).
+     - system (row selfcal_spread); make review (review_after)
    * - G5
      - The driver's tail units kick VBN_DRV by about 17 mV, so a bit soon after a window runs less tail current.
      - minor
-     - VBN_DRV is held while DRV_EN is high, like VBN_OSC. The step after a window is gone (0.03 mV at worst), but the kick inside the bit still leaves the pulse mean 0.445 mV (tt) and 0.957 mV (ff_cold) from the window mean. Open.
+     - VBN_DRV is held while DRV_EN is high, like VBN_OSC. The step after a window is gone (0.03 mV at worst), but the kick inside the bit still leaves the pulse mean 0.445 mV (tt) and 0.957 mV (ff_cold) from the window mean. A cascode on each unit met it but took 11 to 24 % of the peak, and 60 pF more on the line met it but delays the line's start-up past the 10 us before RST_N (driver notes). Open.
      - driver bench (row driver_bias_offset, pending)

@@ -46,23 +46,23 @@ The oscillator's loads differ from the specification. It asks for diode-connecte
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 9fd22bf (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF FAIL: the whole-circuit bench's post script failed on every record, its run at ff_cold was stopped at its 90 minutes, and the polarity row missed at ss_cold. The post script was corrected and re-read the records of that run for the system rows below. The bench now runs at reltol 1e-3 (system notes), so its figures have not been measured at the settings committed. A row marked "missed" fails at that corner and stands in signoff/pending with its reason.
+The figures come from the clean-clone CI run of commit 15cd4de (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason, and a row marked "missed" below is one of them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| centre error after the macro's own calibration, whole circuit | 4 % | 2.29 % (band 4, code 6) | 2.08 % (band 1, code 8) | 1.96 % (band 1, code 23) | not measured (time-out) |
-| spread of the six bits after calibration, whole circuit | 1 % | 0.10 % | 0.26 % | 1.66 %, missed | not measured (time-out) |
+| centre error after the macro's own calibration, whole circuit | 4 % | 0.44 % (band 4, code 6) | 1.38 % (band 1, code 8) | 2.41 % (band 1, code 23) | 3.55 % (band 10, code 9) |
+| spread of the six bits after calibration, whole circuit | 1 % | 0.29 % | 0.32 % | 0.23 % | 0.28 % |
 | band and code found by the trim bench's search | | 4, 8 | 1, 11 | 1, 25 | 10, 11 |
-| centre of the antenna current, four antennas | 720 to 780 MHz | 772 to 774 MHz | 759 to 762 MHz | 746 to 757 MHz | 733 to 736 MHz |
+| centre of the antenna current, four antennas | 720 to 780 MHz | 755 to 758 MHz | 760 to 762 MHz | 764 to 767 MHz | 728 to 731 MHz |
 | step between neighbouring codes at the one found | 1.2 % | 0.15 % | 0.12 % | 0.09 % | 0.14 % |
-| -10 dB bandwidth | 450 MHz | 602 to 603 MHz | 644 to 648 MHz | 751 to 771 MHz | 592 to 594 MHz |
-| peak antenna current, top gain | 3 mA | 4.82 to 5.04 mA | 4.15 to 4.32 mA | 3.26 to 3.39 mA | 6.82 to 7.28 mA |
-| current 5 ns after the bit, share of the peak | 5 % | 0.18 % | 1.27 % | 1.16 % | 0.17 % |
-| gain span over 8 codes | 12 dB | 17.9 dB | 18.0 dB | 17.3 dB | 18.3 dB |
-| smallest gain step | 0 dB | 0.99 dB | 1.04 dB | 0.88 dB | 1.09 dB |
-| centre at gain code 0, after a search at code 0 | 720 to 780 MHz | 776 MHz | 792 MHz, missed | 799 MHz, missed | 745 MHz |
-| correlation of the two polarities, 10 mismatch samples | -0.9 | -0.984 at worst | -0.885 at worst, missed | -0.966 at worst | -0.996 at worst |
-| average power, 1 MHz PRF, top gain | 300 uW | 288.5 uW | | | |
+| -10 dB bandwidth | 450 MHz | 642 to 643 MHz | 625 to 626 MHz | 722 to 725 MHz | 616 to 618 MHz |
+| peak antenna current, top gain | 3 mA | 5.01 to 5.30 mA | 4.09 to 4.24 mA | 3.26 to 3.41 mA | 7.02 to 7.51 mA |
+| current 5 ns after the bit, share of the peak | 5 % | 0.10 % | 1.02 % | 0.92 % | 0.18 % |
+| gain span over 8 codes | 12 dB | 17.3 dB | 17.4 dB | 17.2 dB | 18.0 dB |
+| smallest gain step | 0 dB | 1.02 dB | 1.05 dB | 0.94 dB | 1.10 dB |
+| centre at gain code 0, after a search at code 0 | 720 to 780 MHz | 777 MHz | 790 MHz, missed | 812 MHz, missed | 748 MHz |
+| correlation of the two polarities, 10 mismatch samples | -0.9 | -0.997 at worst | -0.995 at worst | -0.995 at worst | -0.998 at worst |
+| average power, 1 MHz PRF, top gain | 300 uW | 288.6 uW | | | |
 | oscillator tail margin over Vdsat, osc bench | 50 mV | 0.143 V | 0.105 V | 0.080 V | 0.246 V |
 | oscillator drain swing, peak to peak, osc bench | 0.76 V | 0.65 V, missed | 0.66 V, missed | 0.63 V, missed | 0.66 V, missed |
 | lowest well voltage, osc bench | -0.2 V | -0.06 V | 0.01 V | 0.04 V | -0.14 V |
@@ -72,11 +72,11 @@ The figures come from the clean-clone CI run of commit 9fd22bf (`.ci/run`, `sign
 | driver idle current, MID divider included | 0.1 uA | 1.40 uA, missed | 1.04 uA, missed | 1.17 uA, missed | 1.88 uA, missed |
 | fine span f(31)/f(0), smallest band, bands bench | 1.20 | 1.022 to 1.036 over the four corners, missed | | | |
 
-The pulse centres after calibration now follow the trim bench's pulses from idle. Before the repairs of the design review of the drawn core (F1 to F7 and G1 to G5 in doc/design_review.rst), the clamp nodes of the pre-drop and the driver's MID carried charge from one pulse or window to the next, and at ss_hot the whole circuit's own calibration put its pulses at 776 to 809 MHz. The clamp nodes now reset through rhigh resistors, MID has an idle divider and a hold after each bit, and the VBN_OSC and VBN_DRV lines are held through each burst, so a pulse runs the same tail current as a calibration window. At ss_hot the positive and negative bits still centre 1.6 % apart, which the spread row does not allow.
+The pulse centres after calibration now follow the trim bench's pulses from idle. Before the repairs of the design review of the drawn core (F1 to F7 and G1 to G5 in doc/design_review.rst), the clamp nodes of the pre-drop and the driver's MID carried charge from one pulse or window to the next, and at ss_hot the whole circuit's own calibration put its pulses at 776 to 809 MHz. The clamp nodes now reset through rhigh resistors, MID has an idle divider and a hold after each bit, and the VBN_OSC and VBN_DRV lines are held through each burst, so a pulse runs the same tail current as a calibration window. The injection gates' inner nodes and the driver's tail nodes also floated between bits, and at ss_hot that put the positive and negative bits 1.6 % apart. The injection gates now keep their inner nodes at AVDD between bits (sequencer notes, pulse notes), and `make review` compares bits after a calibration window with bits from idle at every corner.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
-The plot is drawn by `make pulse-plot` (doc/plot_pulse.tcl) from the system bench's record of a whole sign-off run; the one shown comes from the CI run of 9fd22bf at tt.
+The plot is drawn by `make pulse-plot` (doc/plot_pulse.tcl) from the system bench's record of a whole sign-off run; the one shown comes from the CI run of 15cd4de at tt.
 
 ## Layout
 
@@ -90,35 +90,36 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KL
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run takes 60 to 90 minutes of one core |
+| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run takes about 35 minutes of one core |
 | `make test` | tests of the Tcl measurements (the last line reads 'N passed, N failed') |
 | `signoff sim signoff/hinpulse.toml BENCH --corner CORNER` | one bench at one corner (for example `osc`, `tt`), while designing |
 | `make layout` | draws osc_core in Magic from layout/osc_core.tcl into build/layout/osc_core.gds; `make layout-plot` redraws doc/img/osc_core_layout.png |
 | `make pulse-plot` | redraws doc/img/pulse_tt.png from a sign-off run's system record (RECORD=path) |
+| `make review` | runs too long for CI: the oscillator in a pulse against a window and the tail current in a pulse at tt, and bits after a calibration window against bits from idle at the four corners (review_after, logs in build/review/) |
 | `make crossings` | each block bench once at the four crossings of the specification's ranges (outside CI), written to doc/crossings.md |
 | `signoff run signoff/hinpulse.toml` | every bench at every corner, against the specification's rows |
 | `.ci/run` | what CI runs: build from source, `make test`, then the sign-off of every configuration in signoff/ |
 
 ## CPU time
 
-Minutes of one core for each bench and corner in the clean-clone CI run of 9fd22bf, taken from the first and last files of each run folder (every ngspice run is single-threaded, with eight to twelve runs sharing eight cores). Sample counts are included in their corner.
+Minutes of one core for each bench and corner in the clean-clone CI run of 15cd4de, taken from the first and last files of each run folder (every ngspice run is single-threaded, with up to about twelve runs sharing eight cores); for the system bench, ngspice's own analysis time is given, and its folder, which also holds the extraction and the post script, took 36.4, 32.6, 28.4 and 41.8 minutes. Sample counts are included in their corner.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| system | 86.8 | 71.6 | 63.5 | 90, stopped | 312 |
-| bands | 18.4 | 18.7 | 18.7 | 18.9 | 74.7 |
-| gain | 16.0 | 15.6 | 15.6 | 16.9 | 64.1 |
-| polarity (ten samples) | 12.6 | 11.9 | 12.0 | 13.9 | 50.5 |
-| driver (five samples at ss_hot) | 5.5 | 5.5 | 32.0 | 5.4 | 48.4 |
-| trim | 8.0 | 8.1 | 7.9 | 8.5 | 32.4 |
-| osc | 5.3 | 5.3 | 5.3 | 6.3 | 22.1 |
-| divider | 2.0 | 2.0 | 1.8 | 1.8 | 7.5 |
-| dac | 1.1 | 1.2 | 1.2 | 1.2 | 4.8 |
-| sequencer | 1.2 | 1.3 | 1.2 | 1.1 | 4.7 |
-| power, limiter, level_up, bias, ctrl | 1.3 | 0.2 | 0.2 | 0.2 | 2.0 |
-| all | | | | | about 623 |
+| system | 34.3 | 30.6 | 26.4 | 39.9 | 131.2 |
+| gain | 16.5 | 16.6 | 16.3 | 17.4 | 66.9 |
+| bands | 14.6 | 14.5 | 14.2 | 14.0 | 57.4 |
+| polarity (ten samples) | 11.1 | 11.9 | 10.9 | 11.8 | 45.7 |
+| driver (five samples at ss_hot) | 3.6 | 3.8 | 24.2 | 3.6 | 35.3 |
+| trim | 8.5 | 8.8 | 8.2 | 8.9 | 34.4 |
+| osc | 4.4 | 4.2 | 4.1 | 4.5 | 17.3 |
+| divider | 1.4 | 1.5 | 1.5 | 1.5 | 5.8 |
+| dac | 0.8 | 0.9 | 0.9 | 0.8 | 3.5 |
+| sequencer | 0.7 | 0.7 | 0.8 | 0.8 | 3.0 |
+| power, limiter, level_up, bias, ctrl | 1.3 | 0.5 | 0.5 | 0.5 | 2.4 |
+| all | | | | | about 403 |
 
-The whole CI run took 99.5 minutes of wall time and 638 minutes of user CPU time, far above the 240 CPU-minutes that CI is budgeted at (pending item ci_budget).
+The whole CI run took 59.8 minutes of wall time and 418 minutes of user CPU time, against the 240 CPU-minutes that CI is budgeted at (pending item ci_budget). The system bench stays within its 35 CPU-minutes at tt, ss_cold and ss_hot, and takes 39.9 at ff_cold.
 
 ## Layout of the project
 

@@ -77,3 +77,20 @@ With the VBN_OSC diode at 16.25 uA (487.5 uA a tail), the trim bench centred the
 | 20 uA | 600 uA | see the trim figures in the README | | 0.080 |
 
 At 21.25 uA the tail margin fell below the 50 mV row at ss_hot, so the diode runs at 20 uA (16 pMOS fingers). The osc bench then gives tail margins of 0.080 V at ss_hot and 0.105 V at ss_cold (signoff sim osc, extracted core), and the power bench 288.5 uW at tt.
+
+## Held diode drains, drawn and taken out
+
+A bias block whose line diodes keep their drains at the outputs' running level was drawn and measured (commit 40843c7, taken out in the commit after it). On VBN_OSC, VBN_DRV and VBN_DLY each pMOS copy feeds its nMOS diode through a cascode, and a 1 um x 2 um source follower takes the cascode's drain back to the nMOS gate. The cascode gates sit on taps of an rppd string from AVDD (790 um in all, 2.5 uA from a copy of the reference diode), so that the diode drains move with AVDD and process as the outputs' drains do (0.84, 0.51, 0.52 and 1.17 V for the tails at tt, ss_cold, ss_hot and ff_cold). The sequencer sources and their diode were drawn at 1 um, the limiter tail and its diode at 1.5 um with C4 at 100 um square, and the VBN_OSC diode at 18.75 uA (tails at 562.5 uA), since an accurate 600 uA took the tail margin at ss_hot to 0.048 V. The follower loops settled a 5 % step of IBIAS in about 60 ns without overshoot.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ratio_err_pct, as built before (%) | 20.8 | 14.0 | 13.3 | 31.7 |
+| ratio_err_pct, held drains (%) | 3.08 | 4.67 | 4.41 | 2.36 |
+| osc tail margin (V) | 0.185 | 0.095 | 0.081 | 0.320 |
+| osc drain swing (V) | 0.59 | 0.67 | 0.62 | 0.54 |
+| held VBN_DRV offset (mV) | 0.577 | 0.084 | 0.040 | 1.198 |
+| driver share steered (%) | 97.7 | 98.3 | 92.4 | 99.4 |
+| trim centre (MHz) | not run | not run | 723.4 to 737.3 | 720.4 to 722.6 |
+| block supply current (uA) | 42.5 | 42.0 | 42.2 | 43.0 |
+
+The runs were signoff sim of each bench on that tree, with the injection gates as they were before (osc_core extracted). Every row met that had been met, the power bench gave 295.1 uW at tt, and the bias row was met at every corner. The trim centre fell by about 20 MHz at ss_hot and 13 MHz at ff_cold, to 0.4 MHz above the 720 MHz limit at ff_cold, and the redrawn injection gates lower the ff_cold centre by about another 0.7 % (pulse notes). The block was therefore not combined with them: together they need cal_ctrl's target count retrimmed and the trim, gain and system benches run at every corner, which has not been done. The osc swing at tt and ff_cold and the VBN_DRV offset, already unmet, also got worse with the lower tail current there.

@@ -92,3 +92,70 @@ The driver bench took its inputs from behavioural sources at the levels of an ol
 The old bench ran the committed driver and bias block. The new bench ran the driver with the mid-rail hold, the bias block with its hold switches on VBN_OSC and VBN_DRV, and the committed osc_core extracted from its layout (signoff sim, one run a corner). The gate swing and the steered share follow the oscillator's tail current, which the bias block sets.
 
 With the oscillator's larger swing the sourcing mirror of slice 3 keeps less Vsd over its Vsdsat than the 71 mV that the old bench gave at ss_cold. Both dividers were set about 27 mV lower (RDB 10.5 um), which moved that margin at ss_cold from 45 to 50 mV and the sinking mirror's from 112 to 104 mV (driver bench, ss_cold, an earlier timer cut, committed bias block). The final driver keeps 48 mV at ss_cold and 36 mV at ss_hot with the committed bias block, and 68 and 47 mV with the reworked one, whose oscillator swings less (driver bench, schematic driver, osc_core extracted). The sinking mirror keeps 33 mV at ff_cold with the committed bias block.
+
+## Held tail line moved by the tail drains
+
+The tail units' gates sit on VBN_DRV, which the bias block holds on 30 pF while DRV_EN is high. In a bit the drains T0 to T3 follow the pair's common source through the closed unit switches, and each move of a drain reaches the held line through the units' gate-drain capacitance. A scratch copy of the driver bench (the top-gain bit, and a 60 ns window whose steady level stands in for the 250 ns mean) showed VBN_DRV following the slice 3 drain at about 7 mV per volt at tt, which is about 0.22 pF of gate-drain capacitance for the 864 um of tail width against 32 pF on the line. The copy estimated bias_offset_mv at 0.46 mV at tt and 0.98 mV at ff_cold, against 0.445 and 0.957 mV from the bench itself.
+
+The triode exit is over about 0.4 ns after DRV_EN, and the first 0.2 ns of the averaged span adds only 0.014 mV at tt. The offset comes from the drain level instead. While the injection holds one oscillator drain down, the higher pair gate sits at about 1.74 V, against peaks of 2.1 V in steady oscillation. At tt the slice 3 drain therefore runs at about 0.45 V for the first nanosecond against a mean of 0.62 V over the window, and from OSC_EN to the end of the bit it stays 40 to 75 mV low on average while the swing builds. Each part of the bit adds the following to the bit mean, relative to the window's steady level (scratch copy, committed driver and bias block, osc_core extracted):
+
+| Part of the bit, ns after DRV_EN | VBN_DRV at tt (mV) | slice 3 drain at tt (V) | VBN_DRV at ff_cold (mV) | slice 3 drain at ff_cold (V) |
+|---|---|---|---|---|
+| 0.3 to 0.5 | -0.014 | -0.010 | -0.022 | -0.008 |
+| 0.5 to 1.1 | -0.235 | -0.032 | -0.568 | -0.071 |
+| 1.1 to 1.6 | -0.114 | -0.017 | -0.204 | -0.027 |
+| 1.6 to 2.5 | -0.098 | -0.015 | -0.185 | -0.025 |
+| whole bit | -0.463 | -0.074 | -0.987 | -0.132 |
+
+A cascode between each unit switch and its tail unit (30 um, gate held at 1.1 or 1.3 V by a stand-in source in the scratch netlist) kept the drains still and left 0.02 to 0.08 mV. It also put the tail drains at 0.25 to 0.41 V at ff_cold and 0.18 V at ss_hot, where they had run at 0.90 and 0.33 V, and the peak fell by 15 to 24 % at ff_cold and by 11 % at ss_hot. The trim bench's peak at ss_hot has about 9 % of margin, so the cascode was dropped.
+
+A second attempt put two cap_cmim of 142 um (30 pF each, the size of the bias block's hold capacitor) on VBN inside the driver, so that the held line had about 92 pF and the drain kick shrank by about 2.9. In the scratch copy at ff_cold, 40 pF added gave 0.44 mV and 60 pF gave 0.35 mV. The driver bench before and after (signoff sim, one run a corner, bias block as committed, osc_core extracted):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bias_offset_mv | 0.445 / 0.157 | 0.082 / 0.030 | 0.012 / 0.005 | 0.957 / 0.343 |
+| peak_ma | 6.48 / 6.26 | 5.23 / 5.09 | 4.41 / 4.31 | 8.62 / 8.16 |
+| peak0_ma | 0.836 / 0.832 | 0.696 / 0.693 | 0.610 / 0.608 | 1.055 / 1.047 |
+| span_db | 17.79 / 17.52 | 17.53 / 17.32 | 17.17 / 17.02 | 18.24 / 17.84 |
+| min_step_db | 1.058 / 1.017 | 0.983 / 0.951 | 0.903 / 0.876 | 1.065 / 1.011 |
+| pole_ghz | 1.19 / 1.19 | 1.06 / 1.06 | 1.00 / 1.00 | 1.34 / 1.34 |
+| pole0_ghz | 1.00 / 1.00 | 0.945 / 0.945 | 0.893 / 0.893 | 1.19 / 1.19 |
+| steer_pct | 99.26 / 99.51 | 99.42 / 99.57 | 95.60 / 96.07 | 99.89 / 99.95 |
+| idle_ua | 1.4034 / 1.4043 | 1.0432 / 1.0434 | 1.1668 / 1.1684 | 1.8849 / 1.8875 |
+| energy_pj | 142.3 / 136.5 | 110.9 / 107.5 | 110.1 / 107.5 | 184.3 / 173.0 |
+| source_sat_v | 0.165 / 0.184 | 0.074 / 0.084 | 0.052 / 0.061 | 0.265 / 0.298 |
+| sink_sat_v | 0.113 / 0.133 | 0.142 / 0.156 | 0.117 / 0.128 | 0.098 / 0.130 |
+| mid_pair_mv | 67.1 / 64.9 | 25.1 / 24.5 | 66.1 / 65.0 | 97.2 / 92.5 |
+| load_leak_pct | 0.111 / 0.112 | 0.131 / 0.132 | 0.120 / 0.121 | 0.098 / 0.099 |
+
+Before the change the held line rose by 3.4 mV (ss_hot) to 7.6 mV (ff_cold) from idle into every bit and window, which ran the tails above their mirror current. With the larger capacitance that rise is about a third as large, so the peak falls by 2.1 % at ss_hot and 5.2 % at ff_cold, and the energy by 2.4 to 6.1 %. idle_ua rises by 0.2 to 2.6 nA because the smaller bit leaves MID 0.6 to 4.7 mV lower at the end of the run, so the idle divider draws slightly more there. The idle paths themselves are unchanged.
+
+## Start-up of the held line
+
+The bias block charges VBN_DRV from the 5 uA of its line, and the line then settles through the filter resistor and the diode with a time constant of about 1.2 us on 32 pF and 3.6 us on 92 pF. The added capacitance therefore lengthens the start-up about three times. A scratch power-up deck (bias block and idle driver, supplies ramped in 100 ns) gave the following, committed driver against the driver with 60 pF added:
+
+| Figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| VBN_DRV within 1 mV of its final level (us) | 10.2 / 29.1 | 12.0 / about 34 | 8.2 / 23.4 |
+| VBN_DRV short of its final level at 10 us (mV) | 1.2 / 200 | 4.2 / 313 | 0.16 / 108 |
+| VBN_DRV short of its final level at 20 us (mV) | 0.0004 / 13.7 | 0.004 / 35 | 0.0001 / 3.3 |
+
+The ss_cold run had not settled by its end at 40 us, so its 34 us is extrapolated with the 3.9 us time constant of its last 6 us. The system bench releases RST_N at 10 us, and the calibration windows that follow run with the pair's tail on, so with this driver they would see a tail well below its running current. Either the wait before calibration (about 40 us at ss_cold) or the line's start-up current must change before this driver runs in the whole circuit, and the two capacitors add about 40,000 um2 of MIM. The driver is therefore kept without them, and driver.bias_offset_mv stays unmet at tt and ff_cold.
+
+## Trim, osc and power benches with the larger hold capacitance
+
+The smaller rise of the held line lowers the tail current in every pulse, so the trim bench was run at ss_hot before and after (signoff sim trim, osc_core extracted). The search found the same band and code (1 and 25) and the same oscillator frequency (706.2 MHz).
+
+| Figure | before | after |
+|---|---|---|
+| fc_mhz | 745.6 to 757.2 | 739.1 to 752.0 |
+| peak_ma | 3.257 to 3.386 | 3.219 to 3.346 |
+| bw_mhz | 750.9 to 770.8 | 766.7 to 789.2 |
+| tail_pct | 0.92 to 1.16 | 0.91 to 1.15 |
+| peak_spread_db | 0.340 | 0.336 |
+
+The antenna-current centre moves down by 5.3 to 6.5 MHz (about 0.8 %) against an unchanged oscillator. The cause has not been traced, since the driver bench's AC poles start from the same operating point in both cases and do not move. Every trim row is still met at ss_hot, but the offset between the counted oscillator and the pulse centre, which the target count of cal_ctrl absorbs, has changed by that much and would need reading again at every corner.
+
+The osc bench, which loads the oscillator with this driver at top gain, hardly moved at ss_hot (signoff sim osc, osc_core extracted). Its least tail margin stayed at 0.080 V, the least swing_v went from 0.630 to 0.631 V, the least start_pct from 113.6 to 113.7 % and bias_offset_mv from 0.057 to 0.056 mV.
+
+The power bench at tt gave 288.5 uW before and 283.2 uW after (signoff sim power, osc_core extracted). It starts from an operating point, so the longer start-up of the held line does not show there.

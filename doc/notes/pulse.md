@@ -83,3 +83,75 @@ Codes 1 to 6 now lie within 0.5 % of code 7, and code 0 3.9 % below it. At gain 
 ## Polarity at ss_cold after the bias repair
 
 With the bias lines repaired (one diode a line, VBN_OSC held through a burst, tails at 600 uA), the polarity bench at band 4, code 9 gave a correlation of -0.885 in mismatch sample 3 at ss_cold, against the specification's -0.9, and -0.940 to -0.970 in the other nine samples there; tt, ss_hot and ff_cold stayed at -0.966 or below (clean-clone CI run of 9fd22bf, extracted core). Before the repair the worst sample at ss_cold gave -0.960. The whole-circuit bench at ss_hot shows a related asymmetry after calibration: its positive bits centre at 752.2 to 753.1 MHz and its negative bits at 764.5 to 764.7 MHz. Neither has been traced yet. The tails now carry more current in a pulse than before at the slow corners, so the injection's lead over the pair's mismatch offset is smaller, and that is the first thing to check.
+
+## Centre by bit order and polarity at ss_hot
+
+A copy of the polarity deck at band 1, code 23 (the system bench's band and code at ss_hot), with a bit at 5 ns and one of the other polarity at 35 ns, was run in both orders (signoff sim at ss_hot and tt, tree of 1fc5862, extracted core, reltol 1e-4 and 10 ps):
+
+| Corner | Order | First bit (MHz) | Second bit (MHz) |
+|---|---|---|---|
+| ss_hot | positive, then negative | 751.3 | 771.7 |
+| ss_hot | negative, then positive | 754.5 | 763.9 |
+| tt | positive, then negative | 836.9 | 831.0 |
+| tt | negative, then positive | 835.7 | 831.7 |
+
+At ss_hot the bit that follows another by 30 ns centres 1.3 to 2.7 % higher than the first, in either order, and the negative bit sits 0.4 to 1.0 % above the positive one at the same place in the order. At tt the same runs agree within 0.7 %.
+
+## State left in the injection gates and the driver tails
+
+The review bench review_after (make review) sends a 250 ns calibration window and then four bits at 1 MHz, positive and negative in turn, each with POL set 500 ns ahead, and compares each bit with a bit from idle of the same polarity at the same band and code. On the tree of 1fc5862 (signoff sim review_after, osc_core extracted, band and code from the bench's own search) it gave:
+
+| Corner | Band, code | Idle bits +, - (MHz) | Bits after the window (MHz) | Worst against idle |
+|---|---|---|---|---|
+| tt | 4, 8 | 773.2, 771.9 | 768.2, 768.0, 768.4, 767.9 | 0.65 % |
+| ss_hot | 1, 25 | 750.7, 754.2 | 753.8, 764.4, 752.2, 764.1 | 1.36 % |
+
+The ss_hot negative bits after the window reproduce the whole-circuit bench's 764.5 MHz. Every node voltage of that run just before its second bit was compared with the operating point of the idle negative bit. Apart from the limiter's idle nodes, the nodes that differ are the inner nodes of the two injection gates (INJ_P1 and INJ_P2 at 1.05 V against 1.50 V, INJ_N1 and INJ_N2 at 0.86 V against 0.70 V), the driver's tail nodes TAIL0 to TAIL3 (1.62 V against 1.77 V) and MID (0.846 V against 0.802 V). Each injection gate is a three-input NOR whose pMOS stack had BITF_N at the supply and the polarity input next to the output, so while idle its inner nodes hang between the stack and the output's pull-downs at a level that only leakage sets and that depends on the data and on when POL last changed. The tail nodes float in the same way behind the open unit switches. Setting the idle bit's operating point to the after-window levels (.ic, ss_hot) moved it as follows:
+
+| Nodes set to the after-window levels | Idle negative bit (MHz) |
+|---|---|
+| none | 754.2 |
+| INJ_N1, INJ_N2 | 758.4 |
+| TAIL0 to TAIL3 | 758.9 |
+| MID | 755.6 |
+| all of them | 764.4 |
+
+So the spread after calibration at ss_hot is state carried from one pulse to the next, as in the clamp nodes before, and not a property of the polarity itself.
+
+## Injection gates with defined inner nodes
+
+The pMOS stacks were reordered with the polarity input at the supply, OSC_EN in the middle and BITF_N next to the output. The logic is unchanged, and while the gate's polarity is selected its inner nodes now rest at AVDD between bits, so every pulse starts from the same state. The injection then carries the inner nodes' charge as well, which moves the pulse centre. Idle bits at the trim bench's band and code, in MHz (positive, negative; copies of the review decks, osc_core extracted, schematic sequencer netlists substituted, every stack device in one finger):
+
+| Stack | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| BITF_N at the supply, 8 um (before) | 773.2, 771.9 | | 750.7, 754.2 | |
+| polarity at the supply, 8 um | 759.7, 758.7 | 765.6, 765.4 | 787.2, 788.6 | 729.2, 728.0 |
+| polarity at the supply, 4 um | 761.1, 759.4 | | 682.6, 793.6 | |
+| polarity at the supply, 2 um | 810.0, 901.4 | | 650.2, 653.8 | |
+| polarity at the supply, 12 um | 757.0, 756.1 | | 774.3, 775.9 | |
+| polarity at the supply, 16 um | 756.6, 755.7 | 761.7, 762.5 | 766.2, 767.9 | 729.2, 727.2 |
+| polarity at the supply, 24 um | 756.5, 756.1 | 760.2, 761.1 | 765.0, 766.4 | 731.8, 729.9 |
+| inner nodes at 0 V (.ic, 8 um, before) | 774.0, 772.6 | | 713.9, 733.0 | |
+
+A weaker injection lets the pair's own start decide the first lobe, and the two polarities part (2.6 % with the inner nodes at 0 V at ss_hot, 15 % with a 4 um stack). From 12 um up the centre settles, and at 16 um the corners span 727 to 768 MHz against 734 to 773 MHz before, with the two polarities within 0.3 % at every corner. The stack is drawn at 16 um in two fingers, which doubles the stack's load on OSC_EN, BITF_N and the polarity lines; the sequencer bench meets every row at the four corners with it.
+
+With the reordered 8 um stack the bits after a window agreed with the idle bits within 0.13 % at ss_hot, 0.38 % at ff_cold, 0.52 % at tt and 0.58 % at ss_cold (review_after at the trim bench's band and code). The first bit after the window is the lowest at every corner, which points at MID and the driver tails, whose levels a window still moves. A pMOS on each tail node to AVDD while its slice is off (1 um) lowered both idle bits at ss_hot by about 1 % and left them 0.36 % apart; it is not drawn yet, and its effect on the bits after a window has not been run.
+
+With the 16 um stacks as drawn (two fingers), runs on this tree with osc_core extracted (signoff sim, one corner each):
+
+| Bench | Corner | Result |
+|---|---|---|
+| review_after, band 4, code 8 | tt | idle 756.3 and 755.5 MHz, bits after the window 753.0 to 755.1 MHz, worst 0.43 % |
+| review_after, band 1, code 25 | ss_hot | idle 765.2 and 766.9 MHz, bits after the window 765.8 to 767.2 MHz, worst 0.21 % |
+| trim | ss_hot | band 1, code 25, centre 763.9 to 767.3 MHz, peak 3.26 to 3.41 mA (before: 745.6 to 757.2 MHz, 3.26 to 3.39 mA) |
+| trim | ff_cold | band 10, code 11, centre 728.1 to 730.7 MHz, peak 7.02 to 7.51 mA (before: 733 to 736 MHz) |
+| polarity, ten mismatch samples | ss_cold | correlation -0.999 to -0.995 (before: -0.885 at worst) |
+| polarity, ten mismatch samples | ss_hot | correlation -0.999 to -0.995 (before: -0.966 at worst) |
+| review_after, band 1, code 11 | ss_cold | idle 761.0 and 761.8 MHz, bits after the window 759.5 to 761.6 MHz, worst 0.21 % |
+| review_after, band 10, code 11 | ff_cold | idle 729.2 and 727.3 MHz, bits after the window 725.6 to 727.4 MHz, worst 0.49 % |
+| gain, search at code 0 | ss_cold | band 0, code 24, centre 790.1 MHz (before: 792.2 MHz) |
+| gain, search at code 0 | ss_hot | band 0, code 31, centre 811.9 MHz (before: 799.1 MHz) |
+
+The stronger injection also settles the polarity: the sample that gave -0.885 at ss_cold now gives -0.995. The first bit after a window is still the lowest at every corner, by 0.2 to 0.5 %, which MID and the driver's tail nodes leave. At gain code 0 the centre moved up by 1.6 % at ss_hot, further from its row.
+
+The whole circuit with the redrawn injection gates (system bench, clean-clone CI run of 15cd4de, osc_core extracted) calibrated to 0.44 % at tt, 1.38 % at ss_cold, 2.41 % at ss_hot and 3.55 % at ff_cold, with the six bits after calibration within 0.23 to 0.32 % of each other at every corner (1.66 % at ss_hot before). The ff_cold error, with its pulses near 723 MHz, leaves the least margin against the 4 % row, since the gates lowered the pulse centre there by about 0.7 %.

@@ -77,3 +77,16 @@ All figures below come from the schematic with the bias block.
 | OSC_EN fall after CNT_EN fall (ns) | 1.06 | 1.19 | 1.28 | 0.95 | at least 0.3 |
 | strobes moved while blocked | 0 | 0 | 0 | 0 | 0 |
 | static current (nA) | 15.0 | 15.1 | 18.9 | 12.6 | at most 100 |
+
+## Injection gates
+
+The pMOS stacks of the two injection gates now take the polarity input at the supply and BITF_N next to the output, at 16 um in two fingers, so that their inner nodes rest at AVDD between bits instead of at a level that leakage and the data history set (pulse notes). With the stronger pull-up the injection pulse is wider, since the 6 um pull-downs on OSC_EN now end it against more current. Sequencer bench on the schematic with the bias block, after the change:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| width error (ns) | 0.002 | 0.030 | 0.003 | 0.024 | at most 0.15 |
+| set-up delay, three starts (ns) | 1.100 to 1.161 | 1.252 to 1.273 | 1.388 to 1.407 | 0.922 to 1.008 | 0.8 to 1.5 |
+| injection width (ns) | 0.79 | 0.84 | 0.89 | 0.72 | at least 0.3 |
+| window error (ns) | 0.003 | 0.014 | 0.029 | 0.031 | at most 0.15 |
+| OSC_EN fall after CNT_EN fall (ns) | 1.07 | 1.20 | 1.29 | 0.96 | at least 0.3 |
+| static current (nA) | 1.5 | 3.7 | 7.1 | 1.6 | at most 100 |

@@ -34,3 +34,38 @@ The post script first failed at every corner: with steps of up to 1 ns while idl
 | ss_hot | 1, 23 | 752.2 to 764.7 | 1.96 | 1.66 | 0.55 | 2.31 |
 
 At ss_hot the positive bits centre at 752.2 to 753.1 MHz and the negative ones at 764.5 and 764.7 MHz, so the spread comes from the polarity rather than from what came before a bit; the second bit of the pair 100 ns apart centres 0.7 % above the first. VBN_OSC still moves by 2 mV at the slow corners between the release of RST_N and the end of calibration, so the 10 us wait does not fully charge the held line there.
+
+## Trapezoidal integration and a 4 ns idle step
+
+The bench runs with trapezoidal integration at reltol 1e-3, a maximum step of 4 ns, 1 Tohm shunts and the KLU solver (`option klu`, without which ngspice-45 uses its sparse solver, at 0.36 ms of factoring an iteration in the window copies against 0.19 to 0.26 ms with KLU). Gear at reltol 1e-3 with a 1 ns step was never run in full. The setting still misses the 35 CPU-minutes aimed at for each corner.
+
+The accuracy of each setting was judged on a copy of the bench cut to one free-running window. The copy holds hinpulse_tx and the antenna, with band and code from DVDD sources through 1 kohm. DIV_RST is released at 30 ns and CAL_RUN is high from 31.25 ns to 281.25 ns, after an operating point. REFCLK passes through the controller's input and output bridges into a 10 fF load, so that ngspice forces trtol to 1 and breaks at every REFCLK edge as it does in the bench. The frequency is taken over 140 periods of OUTP less OUTN from 60 ns. Every copy ran under `signoff sim` on a scratch configuration with osc_core extracted and the other blocks from their schematics. The two runs marked at tt used a restructured tune_dac of ten switches, which was not kept (below). At band 4, code 6 it moved the reference window by 0.007 %.
+
+| corner | band, code | method, reltol, maximum step | window (MHz) | against reference | time points | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 4, 6 | gear, 1e-4, 5 ps | 704.27 | reference | 60,278 | 714 |
+| tt | 4, 6 | gear, 1e-3, 1 ns | 703.65 | -0.088 % | 13,464 | 253 |
+| tt | 4, 6 | trap, 2e-3, 4 ns | 703.78 | -0.070 % | 6,872 | 161 |
+| tt, ten switches | 4, 6 | gear, 1e-4, 5 ps | 704.22 | reference | 60,282 | 552 |
+| tt, ten switches | 4, 6 | trap, 1e-3, 4 ns | 704.06 | -0.023 % | 9,238 | 163 |
+| ss_hot | 1, 23 | gear, 1e-4, 5 ps | 705.17 | reference | 60,159 | 700 |
+| ss_hot | 1, 23 | gear, 1e-3, 1 ns | 702.83 | -0.332 % | 9,672 | 215 |
+| ss_hot | 1, 23 | trap, 1e-3, 4 ns | 703.83 | -0.190 % | 6,712 | 146 |
+| ss_hot | 1, 23 | trap, 2e-3, 4 ns | 702.39 | -0.394 % | 4,849 | 137 |
+
+The error grows at ss_hot, where the step control takes fewer points a cycle. There, gear at reltol 1e-3 misses 0.2 %, trapezoidal at 2e-3 misses it too, and trapezoidal at 1e-3 meets it with little margin.
+
+Whole-circuit runs (`signoff sim signoff/hinpulse.toml system --corner C --samples 0`, ff_cold from a copy of the configuration, osc_core extracted), with other simulations sharing the eight cores at a load of about six. CPU is the total analysis time that `rusage` prints.
+
+| corner | reltol | time points | CPU (min) | band, code | centres of the six bits (MHz) | fc_err_pct | fc_spread_pct | blocked (uA) | VBN_OSC drift (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1e-3 | 107,770 | 36.3 | 4, 6 | 766.17 to 766.90 | 2.253 | 0.094 | 0.886 | 0.37 |
+| ff_cold | 1e-3 | 133,114 | 43.4 | 10, 9 | 730.06 to 730.68 | 2.658 | 0.085 | 1.206 | 0.04 |
+| tt | 2e-3 | 83,033 | 28.3 | 4, 7 | 766.35 to 767.41 | 2.321 | 0.138 | 0.913 | 0.37 |
+| ff_cold | 2e-3 | 102,292 | 33.8 | 10, 9 | 729.74 to 730.43 | 2.702 | 0.096 | 1.220 | 0.04 |
+
+Every run met the selfcal, precal_blocked, selfcal_spread and symbols rows with no symbol error, and calibration ended at 18.85 us. The runs at reltol 2e-3 are listed only to show the run time that a looser tolerance buys. At tt with reltol 1e-3, 89 % of the time points lie between the release of RST_N and CAL_DONE (95,990 of 107,770), 6 % in the 10 us power-up and 4 % in the bits. The 4 ns idle step has therefore done what it can. Neither the antenna current nor VTUNE rings under trapezoidal integration. No run shows more than two successive steps of alternating sign above 1 uA in the antenna current or 10 uV on VTUNE and VBN_OSC, and the antenna current 20 to 40 ns after each bit stays below 3 nA. VTUNE and VBN_OSC were written out for this check by a copy of the bench.
+
+With idle steps of up to 4 ns, the post script copies each bit from 9 ns before its start to 47.5 ns after it, which is 8.5 ns either side of the compared span.
+
+A tune_dac of ten switches and twelve resistors (each code bit shorts a binary-weighted segment above the tap or its twin below it) takes 73 devices off the core, about 11 % of the bench. It was not kept. Its dac bench was not run, and the planted tail-resistor fault in the sign-off is drawn against the present string and would no longer apply. The controller's eight-cycle settling wait was left as it is. The settling stretches are idle time, about 2 % of the points at tt, and the dac_settle row is stated against that wait.
