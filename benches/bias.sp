@@ -14,18 +14,18 @@ rdrv drv_s drv_en 1k
 .param matched=0
 
 * running drain levels from the block benches at each corner (or, with
-* matched set, at the level of the line's own diode): the osc tails
+* matched set, at the drain of the line's own diode): the osc tails
 * at their mean over a cycle (osc bench, fastest band), the driver tail units
-* at their mean over a burst at top gain, the limiter tail while it counts and
-* each sequencer source as its starved node crosses mid-rail
-btail dtail 0 v = matched ? v(xbias.diode_osc) : vdd > 2.6 ? 1.17 : vdd > 2.4 ? 0.87 : temper < 35 ? 0.66 : 0.54
-bunit dunit 0 v = matched ? v(xbias.diode_drv) : vdd > 2.6 ? 0.98 : vdd > 2.4 ? 0.71 : temper < 35 ? 0.51 : 0.41
-bmd3 dmd3 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 0.95 : vdd > 2.4 ? 0.73 : temper < 35 ? 0.55 : 0.47
-bmd10 dmd10 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 1.28 : vdd > 2.4 ? 1.01 : temper < 35 ? 0.74 : 0.7
-bmh3 dmh3 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 1.22 : vdd > 2.4 ? 0.98 : temper < 35 ? 0.75 : 0.7
-bmc3 dmc3 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 1.36 : vdd > 2.4 ? 1.23 : temper < 35 ? 1.09 : 1.08
-bmc10 dmc10 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 1.36 : vdd > 2.4 ? 1.23 : temper < 35 ? 1.09 : 1.08
-bmt1 dmt1 0 v = matched ? v(xbias.diode_lim) : vdd > 2.6 ? 0.59 : vdd > 2.4 ? 0.52 : temper < 35 ? 0.46 : 0.45
+* at their mean over a 2.5 ns bit at top gain, the limiter tail while it counts
+* and each sequencer source as its starved node crosses mid-rail
+btail dtail 0 v = matched ? v(xbias.diode_osc) : vdd > 2.6 ? 1.15 : vdd > 2.4 ? 0.84 : temper < 35 ? 0.54 : 0.52
+bunit dunit 0 v = matched ? v(xbias.diode_drv) : vdd > 2.6 ? 0.82 : vdd > 2.4 ? 0.56 : temper < 35 ? 0.35 : 0.32
+bmd3 dmd3 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 0.84 : vdd > 2.4 ? 0.53 : temper < 35 ? 0.32 : 0.26
+bmd10 dmd10 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 1.27 : vdd > 2.4 ? 0.88 : temper < 35 ? 0.55 : 0.5
+bmh3 dmh3 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 0.99 : vdd > 2.4 ? 0.67 : temper < 35 ? 0.35 : 0.29
+bmc3 dmc3 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 1.36 : vdd > 2.4 ? 1.23 : temper < 35 ? 1.1 : 1.09
+bmc10 dmc10 0 v = matched ? v(xbias.diode_dly) : vdd > 2.6 ? 1.36 : vdd > 2.4 ? 1.23 : temper < 35 ? 1.1 : 1.09
+bmt1 dmt1 0 v = matched ? v(xbias.diode_lim) : vdd > 2.6 ? 0.59 : vdd > 2.4 ? 0.51 : temper < 35 ? 0.44 : 0.43
 
 * osc_core tails M5 and M6
 xm5 dtail vbn_osc 0 0 sg13_hv_nmos w=300u l=0.5u ng=30
@@ -42,14 +42,14 @@ xmt3c dunit vbn_drv 0 0 sg13_hv_nmos w=108u l=0.5u ng=54
 xmt3d dunit vbn_drv 0 0 sg13_hv_nmos w=108u l=0.5u ng=54
 
 * sequencer sources
-xmd3 dmd3 vbn_dly 0 0 sg13_hv_nmos w=80u l=0.5u ng=40
-xmd10 dmd10 vbn_dly 0 0 sg13_hv_nmos w=56u l=0.5u ng=28
-xmh3 dmh3 vbn_dly 0 0 sg13_hv_nmos w=20u l=0.5u ng=10
-xmc3 dmc3 vbn_dly 0 0 sg13_hv_nmos w=6u l=0.5u ng=3
-xmc10 dmc10 vbn_dly 0 0 sg13_hv_nmos w=6u l=0.5u ng=3
+xmd3 dmd3 vbn_dly 0 0 sg13_hv_nmos w=72u l=2u ng=36
+xmd10 dmd10 vbn_dly 0 0 sg13_hv_nmos w=50u l=2u ng=25
+xmh3 dmh3 vbn_dly 0 0 sg13_hv_nmos w=20u l=2u ng=10
+xmc3 dmc3 vbn_dly 0 0 sg13_hv_nmos w=6u l=2u ng=3
+xmc10 dmc10 vbn_dly 0 0 sg13_hv_nmos w=6u l=2u ng=3
 
 * limiter tail
-xlt1 dmt1 vbn_lim 0 0 sg13_hv_nmos w=62u l=0.5u ng=31
+xlt1 dmt1 vbn_lim 0 0 sg13_hv_nmos w=62u l=2u ng=31
 
 .nodeset v(ibias)=0.9 v(vbn_osc)=0.75 v(vbn_drv)=0.75 v(vbn_dly)=0.7 v(vbn_lim)=0.7
 
@@ -59,10 +59,10 @@ xlt1 dmt1 vbn_lim 0 0 sg13_hv_nmos w=62u l=0.5u ng=31
 set num_threads=1
 
 * design currents: each line's diode current times the finger ratio
-let i_tail = 600e-6
+let i_tail = 562.5e-6
 let i_unit = 270e-6
-let i_md3 = 100e-6
-let i_md10 = 70e-6
+let i_md3 = 90e-6
+let i_md10 = 62.5e-6
 let i_mh3 = 25e-6
 let i_mc3 = 7.5e-6
 let i_mc10 = 7.5e-6

@@ -4,12 +4,12 @@ source [file join [file dirname [info script]] .. meas pulse.tcl]
 
 set data [pulse::read [file join $env(SIGNOFF_DIR) antenna.txt]]
 
-set blocked [pulse::peak $data 11.9e-6 12.05e-6]
-set blocked [expr {max($blocked, [pulse::peak $data 15.9e-6 16.05e-6])}]
+set blocked [pulse::peak $data 16.9e-6 17.05e-6]
+set blocked [expr {max($blocked, [pulse::peak $data 20.9e-6 21.05e-6])}]
 puts [format "blocked_ua = %.4g" [expr {$blocked * 1e6}]]
 
 # bit starts of benches/system.sp: four at 1 MHz, then a pair 100 ns apart
-set starts {19.7e-6 20.7e-6 21.7e-6 22.7e-6 23.7e-6 23.8e-6}
+set starts {24.7e-6 25.7e-6 26.7e-6 27.7e-6 28.7e-6 28.8e-6}
 set signs {1 -1 1 -1 1 1}
 set centres {}
 set errors 0

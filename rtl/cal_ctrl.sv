@@ -4,12 +4,12 @@ module cal_ctrl #(
     // Target window count in half counts for each gain code, code 0 in the
     // lowest ten bits. With the driver enabled ahead of the oscillator, codes
     // 1 to 6 centre within 0.5 % of code 7 for the same oscillator at tt, so
-    // they share its count. 353 (706 MHz in a window) sets the code-7 pulse
-    // between the lowest centre, at ff_cold, and the highest, at ss_cold
-    // (pulse notes). Code 0, the single always-on unit, centres about 4 %
-    // lower, so it aims a count higher by that ratio.
-    parameter logic [79:0] TARGETS2 = {10'd353, 10'd353, 10'd353, 10'd353,
-                                       10'd353, 10'd353, 10'd353, 10'd368},
+    // they share its count. 356 (712 MHz in a window) sets the code-7 pulse
+    // midway between the lowest centre, at ff_cold, and the highest, at
+    // ss_hot (cal_ctrl notes). Code 0, the single always-on unit, centres
+    // lower and aims a count about 3 % higher.
+    parameter logic [79:0] TARGETS2 = {10'd356, 10'd356, 10'd356, 10'd356,
+                                       10'd356, 10'd356, 10'd356, 10'd368},
     parameter int BAND_UNIT_PERMILLE = 27
 ) (
     input  logic       REFCLK,

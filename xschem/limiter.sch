@@ -40,7 +40,7 @@ N 630 440 630 900 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 600 0 0 {name=MT2 l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 480 600 490 600 {}
 N 490 600 490 900 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 720 0 0 {name=MT1 l=0.5u w=62u ng=31 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 720 0 0 {name=MT1 l=2u w=62u ng=31 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 480 720 490 720 {}
 N 490 720 490 900 {}
 N 220 130 220 0 {}
@@ -81,7 +81,7 @@ T {low swing load, pole well above 1.2 ghz} 330 60 0 0 0.2 0.2 {}
 T {parks both loads at avdd while en is low, so the mirrors are off} 60 -60 0 0 0.2 0.2 {}
 T {switched fully by 0.3 v} 300 480 0 0 0.2 0.2 {}
 T {series switch keeps vbn free of switching charge} 640 590 0 0 0.2 0.2 {}
-T {75 ua from vbn, in the diode's 2 um fingers} 640 710 0 0 0.2 0.2 {}
+T {75 ua from vbn, in the diode's 2 um x 2 um fingers} 640 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 160 0 0 {name=MP3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1020 160 1030 160 {}
 N 1030 160 1030 0 {}

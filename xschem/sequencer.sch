@@ -61,7 +61,7 @@ N 460 440 460 340 {}
 N 700 440 700 340 {}
 N 220 450 220 490 {}
 C {lab_wire.sym} 220 470 0 0 {name=l5 sig_type=std_logic lab=GATE1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MD3 l=0.5u w=80u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MD3 l=2u w=72u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 660 230 660 {}
 N 230 660 230 760 {}
 N 220 550 220 630 {}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 640 470 0 0 {name=l14 sig_type=std_logic lab=CNT_EN}
 T {three levels in series, wide for the fall edge} 180 -40 0 0 0.2 0.2 {}
 T {din and tx_en in series} -50 460 0 0 0.2 0.2 {}
 T {keeps the bit up until the count window ends} 520 300 0 0 0.2 0.2 {}
-T {100 ua, in the diode's 2 um fingers} 240 700 0 0 0.2 0.2 {}
+T {90 ua, in the diode's 2 um x 2 um fingers} 240 700 0 0 0.2 0.2 {}
 T {narrow, spares the cnt_en load} 350 250 0 0 0.2 0.2 {}
 T {narrow, a cal start is no faster than a bit} 460 520 0 0 0.2 0.2 {}
 N 220 340 760 340 {}
@@ -107,7 +107,7 @@ N 950 200 950 0 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 480 0 0 {name=MD9 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 940 480 950 480 {}
 N 950 480 950 760 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 620 0 0 {name=MD10 l=0.5u w=56u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 620 0 0 {name=MD10 l=2u w=50u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 940 620 950 620 {}
 N 950 620 950 760 {}
 N 940 170 940 0 {}
@@ -118,7 +118,7 @@ N 940 510 940 590 {}
 C {lab_wire.sym} 940 550 0 0 {name=l16 sig_type=std_logic lab=SOURCE2}
 N 900 620 880 620 {}
 C {lab_pin.sym} 880 620 0 0 {name=l17 sig_type=std_logic lab=VBN_DLY}
-T {70 ua, sized with md3 to even the two edges} 960 690 0 0 0.2 0.2 {}
+T {62.5 ua, sized with md3 to even the two edges} 960 690 0 0 0.2 0.2 {}
 N 760 340 900 340 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 200 0 0 {name=MD12 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1160 200 1170 200 {}
@@ -172,7 +172,7 @@ N 1890 200 1890 0 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 480 0 0 {name=MH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1880 480 1890 480 {}
 N 1890 480 1890 760 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 620 0 0 {name=MH3 l=0.5u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 620 0 0 {name=MH3 l=2u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1880 620 1890 620 {}
 N 1890 620 1890 760 {}
 N 1880 170 1880 0 {}
@@ -507,7 +507,7 @@ N 490 3200 490 3000 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 3480 0 0 {name=MC2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 480 3480 490 3480 {}
 N 490 3480 490 3760 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 3620 0 0 {name=MC3 l=0.5u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 3620 0 0 {name=MC3 l=2u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 480 3620 490 3620 {}
 N 490 3620 490 3760 {}
 N 480 3170 480 3000 {}
@@ -556,7 +556,7 @@ N 1230 3200 1230 3000 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3480 0 0 {name=MC9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1220 3480 1230 3480 {}
 N 1230 3480 1230 3760 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3620 0 0 {name=MC10 l=0.5u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3620 0 0 {name=MC10 l=2u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1220 3620 1230 3620 {}
 N 1230 3620 1230 3760 {}
 N 1220 3170 1220 3000 {}

@@ -15,16 +15,26 @@
 
 ## Lines and currents
 
-IBIAS runs into a 2 um x 4 um diode of two fingers (8 um2). One copy of the same size feeds a pMOS diode of four 2 um x 2 um fingers, and pMOS copies in the same finger feed one nMOS diode for each line, drawn in the finger width and length of the devices it drives. The long reference and pMOS devices keep the chain within about 3 % at every corner, although the copy's drain sits at the pMOS gate.
+IBIAS runs into a 2 um x 4 um diode of two fingers (8 um2). One copy of the same size feeds a pMOS diode of four 2 um x 2 um fingers, and pMOS copies in the same finger (1.25 uA each) feed one nMOS diode for each line, drawn in the finger width and length of the devices it drives.
 
-| Line | Line diode | Diode current | Design current of the outputs |
+| Line | Line diode | Diode current | Design current of the outputs | Diode drain |
+|---|---|---|---|---|
+| VBN_OSC | one 10 um x 0.5 um finger, as M5 and M6 | 18.75 uA | 562.5 uA in each tail (30 fingers) | held at the tails' running level |
+| VBN_DRV | one 2 um x 0.5 um finger, as the tail units | 5 uA | 270 uA in each unit (54 fingers), 2.16 mA at top gain | held at the units' running level |
+| VBN_DLY | one 2 um x 2 um finger | 2.5 uA | 2.5 uA a finger: MD3 90, MD10 62.5, MH3 25, MC3 and MC10 7.5 uA | held amid the sources' running levels |
+| VBN_LIM | one 2 um x 2 um finger | 2.5 uA | 77.5 uA in MT1 (31 fingers) | at its own gate |
+
+On VBN_OSC, VBN_DRV and VBN_DLY the pMOS copy feeds its line diode through an nMOS cascode, and the diode's gate is driven by a 1 um x 2 um source follower from the cascode's drain, loaded by a 1 um x 8 um sink on IBIAS (about 0.6 uA). The loop sets the diode's gate so that the diode takes the copy's current with its drain one cascode Vgs below the cascode's gate. The cascode gates sit on taps of an rppd string from AVDD, 0.5 um wide, carrying 1.25 uA from a copy of the reference diode (2 um x 8 um):
+
+| Resistor | From | To | Length |
 |---|---|---|---|
-| VBN_OSC | one 10 um x 0.5 um finger, as M5 and M6 | 20 uA | 600 uA in each tail (30 fingers) |
-| VBN_DRV | one 2 um x 0.5 um finger, as the tail units | 5 uA | 270 uA in each unit (54 fingers), 2.16 mA at top gain |
-| VBN_DLY | one 2 um x 0.5 um finger | 2.5 uA | 2.5 uA a finger: MD3 100, MD10 70, MH3 25, MC3 and MC10 7.5 uA |
-| VBN_LIM | one 2 um x 0.5 um finger | 2.5 uA | 77.5 uA in MT1 (31 fingers) |
+| RS1 | AVDD | TAP_OSC | 1160 um |
+| RS2 | TAP_OSC | TAP_DLY | 130 um |
+| RS3 | TAP_DLY | TAP_DRV | 340 um |
 
-By design the block draws 40 uA from AVDD, IBIAS included (5 uA reference, 5 uA into the pMOS diode and 30 uA into the four line diodes). The bias bench measures 40.5 uA at tt, about 101 uW against 12.5 uW before.
+The taps move with AVDD, and their drop moves with the rppd corner as the oscillator's rppd loads do, so each held drain follows its outputs' drains over the corners. The sequencer sources, the limiter tail and their diodes are 2 um long, which keeps their output conductance at about 5 % a volt against the 0.8 V that separates the sequencer sources' drains at one corner.
+
+The block draws 42.2 uA from AVDD at tt, IBIAS included (bias bench), against 40.5 uA before the held drains.
 
 ## Tails narrower in current than in width
 
@@ -51,20 +61,36 @@ With 20 pF the osc bench (tt, extracted core) gave VBN_OSC 0.7385 V over a 250 n
 
 ## Mirror error at the running drain levels
 
-The bias bench (benches/bias.sp) sets copies of every output device on its line and prints two figures. ratio_err_pct puts each drain at the level it runs at in its block bench at that corner (tails at their mean over a cycle, driver units at their mean over a burst at top gain, sequencer sources as their starved node crosses mid-rail, the limiter tail while it counts). The levels were read from copies of the osc, driver, sequencer and limiter benches on the schematics of this tree at each corner, and the bench keeps them as constants, so they need reading again when a block changes. match_err_pct puts each drain at its line diode's own level, so it holds only the finger and chain errors. Runs on the schematic, `signoff sim` of the bench at each corner:
+The bias bench (benches/bias.sp) sets copies of every output device on its line and prints two figures. ratio_err_pct puts each drain at the level it runs at in its block bench at that corner, and match_err_pct puts each drain at its line diode's own drain level, so it holds only the finger and chain errors. The bench keeps the running levels as constants, read from scratch copies of the block benches on the schematics of this tree (osc_core extracted), so they need reading again when a block or its current changes:
+
+| Output | Where it is read | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| osc tails (V) | osc bench, fastest band at code 31, mean of TP and TN from 10 to 20 ns | 0.84 | 0.54 | 0.52 | 1.15 |
+| driver tail units (V) | driver bench, top gain, mean of T0 over the bit (1.3 to 3.5 ns) | 0.56 | 0.35 | 0.32 | 0.82 |
+| MD3 (V) | sequencer bench, SOURCE1 as BIT_N falls through mid-rail | 0.53 | 0.32 | 0.26 | 0.84 |
+| MD10 (V) | SOURCE2 as DELAY2 falls through mid-rail | 0.88 | 0.55 | 0.50 | 1.27 |
+| MH3 (V) | SOURCE3 as DELAY3 falls through mid-rail | 0.67 | 0.35 | 0.29 | 0.99 |
+| MC3 and MC10 (V) | SOURCE4 and SOURCE5 as DELAY4 and DELAY5 fall | 1.23 | 1.10 | 1.09 | 1.36 |
+| MT1 (V) | limiter bench, mean of TAIL1 from 20 to 50 ns while counting | 0.51 | 0.44 | 0.43 | 0.59 |
+
+The levels were read after the held drains, the 2 um sequencer and limiter devices and the 562.5 uA tails were drawn. MC3, MC10 and MT1 agree with the earlier constants within 0.02 V. MD3, MD10 and MH3 run up to 0.4 V lower than before, since their 2 um channels need more drain voltage as the starved node falls. The oscillator tails read 0.54 V at ss_cold against 0.66 V before, and the driver units 0.09 to 0.16 V lower than before at every corner. Over the 250 ns calibration window (LOAD high) the driver units sit at 0.66, 0.37 and 0.32 V at tt, ss_cold and ss_hot, so the bit mean is the lower of the two at tt.
+
+Runs on the schematic, `signoff sim` of the bias bench at each corner. The first two rows are the block before this change with the bench as it was (constants of the earlier reading, 600 uA tails, 0.5 um sequencer and limiter devices):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| match_err_pct (drains at the diode level) | 1.56 | 0.82 | 0.96 | 2.74 |
-| ratio_err_pct (drains at the running level) | 20.8 | 13.2 | 11.4 | 31.7 |
-| osc tail at its running level, error (%) | 5.4 | -3.5 | -5.0 | 17.4 |
-| driver unit, error (%) | 0.9 | -8.1 | -8.9 | 12.1 |
-| MD3, error (%) | 3.1 | -6.8 | -7.0 | 14.8 |
-| MC3 and MC10, error (%) | 20.8 | 13.2 | 11.4 | 31.7 |
-| MT1, error (%) | -4.2 | -10.1 | -7.6 | 0.7 |
-| block supply current, IBIAS included (uA) | 41.8 | 41.5 | 41.5 | 42.1 |
+| ratio_err_pct, diodes at their gate (%) | 20.8 | 13.2 | 11.4 | 31.7 |
+| match_err_pct, diodes at their gate (%) | 1.56 | 0.82 | 0.85 | 2.33 |
+| ratio_err_pct, held drains (%) | 2.98 | 3.49 | 3.78 | 2.82 |
+| match_err_pct, held drains (%) | 1.51 | 0.71 | 0.80 | 2.28 |
+| osc tail, error (%) | 0.90 | 0.25 | -0.22 | 1.46 |
+| driver unit, error (%) | -0.35 | 3.06 | 2.55 | -2.15 |
+| MD3, error (%) | -0.95 | -2.39 | -3.78 | 0.23 |
+| MC3 and MC10, error (%) | 2.98 | 3.49 | 3.26 | 2.82 |
+| MT1, error (%) | -0.59 | -2.44 | -1.98 | 0.93 |
+| block supply current, held drains, IBIAS included (uA) | 42.2 | 41.8 | 41.9 | 42.4 |
 
-The finger error that the repair aimed at is gone (under 3 % at every corner). What remains at the running levels is the output conductance of the 0.5 um hv nMOS, about 35 % a volt, against drains that sit from 0.4 V below to 0.7 V above their diode: the oscillator tails run at 0.54 V at ss_hot and 1.17 V at ff_cold (AVDD less about 1.6 V), and the sequencer's CNT_EN sources at 1.1 to 1.4 V. The project's 5 % at the running levels needs a diode whose drain follows its outputs, or a longer channel, and stays open.
+With the diodes at their own gate the error at the running levels came from the output conductance of the 0.5 um hv nMOS, about 35 % a volt, against drains 0.4 V below to 0.7 V above their diode. What remains with the held drains is the chain error at ff_cold (about 2.3 %, from the copies' drain voltages), the spread of the sequencer sources' drains (MD3 at 0.26 V against MC3 at 1.09 V at ss_hot) and the rppd corner in the tap drops, which puts the VBN_DRV diode's drain 0.05 to 0.07 V below the units' level at ss and 0.14 V above it at ff_cold.
 
 ## Tail current for the pulse centre
 
@@ -76,21 +102,37 @@ With the VBN_OSC diode at 16.25 uA (487.5 uA a tail), the trim bench centred the
 | 21.25 uA | 637.5 uA | 734.0 to 745.6 | 3.39 to 3.53 | 0.0496 |
 | 20 uA | 600 uA | see the trim figures in the README | | 0.080 |
 
-At 21.25 uA the tail margin fell below the 50 mV row at ss_hot, so the diode runs at 20 uA (16 pMOS fingers). The osc bench then gives tail margins of 0.080 V at ss_hot and 0.105 V at ss_cold (signoff sim osc, extracted core), and the power bench 288.5 uW at tt.
+At 21.25 uA the tail margin fell below the 50 mV row at ss_hot, so the diode ran at 20 uA (16 pMOS fingers), with tail margins of 0.080 V at ss_hot and 0.105 V at ss_cold (signoff sim osc, extracted core) and 288.5 uW in the power bench at tt. The tails then ran 569 uA at ss_hot and 696 uA at ff_cold at their running drain levels. With the held drains they run their design current at every corner, and 600 uA would leave about 0.05 V of tail margin at ss_hot, so the diode now runs at 18.75 uA (15 fingers, 562.5 uA a tail).
 
-## Held diode drains, drawn and taken out
+## Held diode drains
 
-A bias block whose line diodes keep their drains at the outputs' running level was drawn and measured (commit 40843c7, taken out in the commit after it). On VBN_OSC, VBN_DRV and VBN_DLY each pMOS copy feeds its nMOS diode through a cascode, and a 1 um x 2 um source follower takes the cascode's drain back to the nMOS gate. The cascode gates sit on taps of an rppd string from AVDD (790 um in all, 2.5 uA from a copy of the reference diode), so that the diode drains move with AVDD and process as the outputs' drains do (0.84, 0.51, 0.52 and 1.17 V for the tails at tt, ss_cold, ss_hot and ff_cold). The sequencer sources and their diode were drawn at 1 um, the limiter tail and its diode at 1.5 um with C4 at 100 um square, and the VBN_OSC diode at 18.75 uA (tails at 562.5 uA), since an accurate 600 uA took the tail margin at ss_hot to 0.048 V. The follower loops settled a 5 % step of IBIAS in about 60 ns without overshoot.
+A first version of the held drains met the bias row (2.4 to 4.7 %) but was taken out before the injection gates were redrawn, and its schematic was not kept. The block was drawn again along the same lines, with the sequencer sources and the limiter tail at 2 um instead of 1 um and 1.5 um, and VBN_LIM on a plain diode. Attempts, each on a scratch copy of the bias bench with the bias block written as SPICE unless stated:
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| ratio_err_pct, as built before (%) | 20.8 | 14.0 | 13.3 | 31.7 |
-| ratio_err_pct, held drains (%) | 3.08 | 4.67 | 4.41 | 2.36 |
-| osc tail margin (V) | 0.185 | 0.095 | 0.081 | 0.320 |
-| osc drain swing (V) | 0.59 | 0.67 | 0.62 | 0.54 |
-| held VBN_DRV offset (mV) | 0.577 | 0.084 | 0.040 | 1.198 |
-| driver share steered (%) | 97.7 | 98.3 | 92.4 | 99.4 |
-| trim centre (MHz) | not run | not run | 723.4 to 737.3 | 720.4 to 722.6 |
-| block supply current (uA) | 42.5 | 42.0 | 42.2 | 43.0 |
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | OSC and DRV held, string of 440 um at 1.25 uA, DLY and LIM plain diodes at 2 um | taps too high: tails -7 to -12.5 %, units -12 to -16 %; MC3 at 5.3 % at ff_cold, so VBN_DLY needs a held drain too |
+| 2 | DLY held as well, string lengthened so that the OSC drain sits near the tails' level | 2.5 % at worst (earlier running levels); drawn as xschem/bias.sch, `signoff sim` of the bias bench gave 1.41 to 2.38 % |
+| 3 | sequencer and limiter benches on the drawn block | every row met, but the set-up delay at ff_cold fell from 0.92 to 0.801 ns against 0.8 ns, so MD3 and MD10 went from 40 and 28 to 36 and 25 fingers (sequencer notes) |
+| 4 | running levels read again (table above) | the drawn taps gave 4.6 to 6.1 %: MD3 -5.7 % at ss_hot, the driver unit -6.1 % at ff_cold |
+| 5 | taps at 1160, 1290 and 1630 um from AVDD, TAP_DLY below TAP_OSC | 2.98 to 3.78 % (table above), drawn |
 
-The runs were signoff sim of each bench on that tree, with the injection gates as they were before (osc_core extracted). Every row met that had been met, the power bench gave 295.1 uW at tt, and the bias row was met at every corner. The trim centre fell by about 20 MHz at ss_hot and 13 MHz at ff_cold, to 0.4 MHz above the 720 MHz limit at ff_cold, and the redrawn injection gates lower the ff_cold centre by about another 0.7 % (pulse notes). The block was therefore not combined with them: together they need cal_ctrl's target count retrimmed and the trim, gain and system benches run at every corner, which has not been done. The osc swing at tt and ff_cold and the VBN_DRV offset, already unmet, also got worse with the lower tail current there.
+No compensation capacitor is needed. With the final taps a 5 % step of IBIAS moves LINE_OSC, LINE_DRV and LINE_DLY to within 7 % of their new value in 100 ns with no overshoot on LINE_OSC or LINE_DRV and at most 25 uV on LINE_DLY, and from an AVDD ramp of 1 us every line is within 0.6 mV of its final value at 10 us (scratch transient at tt, ss_cold and ff_cold). A 37 fF capacitor on each cascode drain, tried first at tt and ff_cold, changed neither.
+
+Block benches on the final schematic (osc_core extracted, every other block from its schematic), `signoff sim` at each corner. The figures before are the README's clean-clone CI run for the osc rows and the sequencer notes' last table for the sequencer rows.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| osc tail margin, before (V) | 0.05 | 0.143 | 0.105 | 0.080 | 0.246 |
+| osc tail margin (V) | | 0.186 | 0.100 | 0.083 | 0.320 |
+| osc drain swing, before (V) | 0.76 | 0.65 | 0.66 | 0.63 | 0.66 |
+| osc drain swing (V) | | 0.588 | 0.662 | 0.618 | 0.536 |
+| held VBN_OSC offset, before (mV) | 0.4 | 0.18 | 0.07 | 0.06 | 0.31 |
+| held VBN_OSC offset (mV) | | 0.194 | 0.065 | 0.060 | 0.331 |
+| osc start (%) | 90 to 250 | 152.9 to 179.0 | 122.4 to 139.4 | 112.7 to 136.1 | 188.5 to 222.3 |
+| osc lowest well voltage (V) | -0.2 | -0.054 | 0.011 | 0.043 | -0.120 |
+| sequencer set-up, before (ns) | 0.8 to 1.5 | 1.100 to 1.161 | 1.252 to 1.273 | 1.388 to 1.407 | 0.922 to 1.008 |
+| sequencer set-up (ns) | | 0.997 to 1.024 | 1.099 to 1.168 | 1.237 to 1.336 | 0.833 to 0.950 |
+| sequencer width error (ns) | 0.15 | 0.052 | 0.079 | 0.037 | 0.082 |
+| power at 1 MHz PRF, top gain (uW) | 300 | 287.5 | | | |
+
+Every row that was met before is still met, and the bias row is met at every corner. The osc swing, already below its 0.76 V, fell at tt and ff_cold because the tails now run 562.5 uA there instead of 629 and 696 uA. The trim, gain, system and bands benches have not been run with this block, and cal_ctrl's target count needs a retrim for the new tail current before they are. The held VBN_DRV offset (driver bench) has not been run either.

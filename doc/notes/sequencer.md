@@ -90,3 +90,24 @@ The pMOS stacks of the two injection gates now take the polarity input at the su
 | window error (ns) | 0.003 | 0.014 | 0.029 | 0.031 | at most 0.15 |
 | OSC_EN fall after CNT_EN fall (ns) | 1.07 | 1.20 | 1.29 | 0.96 | at least 0.3 |
 | static current (nA) | 1.5 | 3.7 | 7.1 | 1.6 | at most 100 |
+
+## Sources lengthened to 2 um
+
+The delay sources MD3, MD10, MH3, MC3 and MC10 and their diode on VBN_DLY are now 2 um long, and the bias block holds the diode's drain amid the sources' running levels (bias notes). With the old finger counts the sequencer bench met every row, but the set-up delay fell by about 0.1 ns at every corner, to 0.801 to 0.871 ns at ff_cold against the 0.8 ns limit. MD3 and MD10 were cut to 36 and 25 fingers (90 and 62.5 uA) to give it back some margin. The width error rose to about 0.08 ns at ss_cold and ff_cold, within its 0.15 ns. All figures below come from `signoff sim` of the sequencer bench on the schematic with the final bias block.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | sources and diode at 2 um, fingers as before, bias block with its first taps | every row met; set-up 0.963 to 0.980 ns at tt, 0.801 to 0.871 ns at ff_cold, 1.204 to 1.327 ns at ss_hot |
+| 2 | MD3 36 fingers, MD10 25 | every row met (table below) |
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| width error (ns) | 0.052 | 0.079 | 0.037 | 0.082 | at most 0.15 |
+| set-up delay, three starts (ns) | 0.997 to 1.024 | 1.099 to 1.168 | 1.237 to 1.336 | 0.833 to 0.950 | 0.8 to 1.5 |
+| injection width (ns) | 0.65 | 0.65 | 0.71 | 0.66 | at least 0.3 |
+| window error (ns) | 0.011 | 0.022 | 0.029 | 0.014 | at most 0.15 |
+| OSC_EN fall after CNT_EN fall (ns) | 0.98 | 1.07 | 1.16 | 0.96 | at least 0.3 |
+| strobes moved while blocked | 0 | 0 | 0 | 0 | 0 |
+| static current (nA) | 2.1 | 4.1 | 7.9 | 1.6 | at most 100 |
+
+The set-up delay at ff_cold keeps 33 ps above its limit, against 122 ps before the change.
