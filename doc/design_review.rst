@@ -40,7 +40,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - R6
      - The whole circuit with 2 us of oscillation may take hours a corner.
      - serious
-     - Only the antenna, the bias line and the controller's outputs are saved, the settling wait is eight REFCLK cycles, and the maximum step is 1 ns, which acts only while idle (F7).
+     - Only the antenna, the bias line and the controller's outputs are saved, the settling wait is eight REFCLK cycles, and the maximum step is 4 ns, which acts only while idle (F7).
      - CPU time of every bench, recorded in the README from the last CI run
    * - R7
      - With EQ and HOLD ending the window, the limiter rests at mid-rail and the divider state is lost before the read.
@@ -135,8 +135,8 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - F3
      - Mirrors of 10 um fingers or one wide finger on a 2 um diode carry 0.42 to 0.74 of their width ratio, moving about 10 % with corner.
      - serious
-     - Each VBN line has its own diode in the finger width and length of its outputs, fed from an 8 um2 reference through a pMOS mirror. The finger error is gone (within 3 % with each drain at its diode's level), but the outputs' drains run 0.4 V below to 0.7 V above their diodes, and the output conductance of the 0.5 um hv nMOS leaves 11 to 32 % against the design currents. Diodes whose drains are held at the outputs' level met the row at every corner but lowered the trim centre to 720.4 MHz at ff_cold, and wait for a retrimmed target count (bias notes). Open.
-     - bias bench (row bias_ratio, pending)
+     - Each VBN line has its own diode in the finger width and length of its outputs, fed from an 8 um2 reference through a pMOS mirror. The diodes of VBN_OSC, VBN_DRV and VBN_DLY keep their drains at the outputs' running level through a cascode on taps of an rppd string from AVDD, with a source follower closing the loop to the diode's gate, and the sequencer and limiter sources are 2 um long. The bias bench gives 2.8 to 3.8 % over the four corners, and cal_ctrl's target count was retrimmed to 356 for the tails' new current (bias and cal_ctrl notes).
+     - bias bench (row bias_ratio, every corner)
    * - F4
      - The specification asks for diode-connected nMOS loads, and osc_core has rppd loads.
      - serious
@@ -165,12 +165,12 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - G2
      - With the capacitor on the filter side the held node is only the tail gates, and the kick is about 150 mV.
      - serious
-     - The capacitor is on the held side, 40 pF on VBN_OSC (0.33 mV at ff_cold, where 30 pF gave 0.42 mV) and 30 pF on VBN_DRV.
+     - The capacitor is on the held side, 40 pF on VBN_OSC (0.33 mV at ff_cold, where 30 pF gave 0.42 mV) and 110 pF on VBN_DRV.
      - osc bench (row osc_bias_offset)
    * - G3
      - Tails in 2 um fingers would double the extracted core's device count.
      - serious
-     - The tails keep their 10 um fingers and the VBN_OSC diode follows them; the extracted core has 243 devices.
+     - The tails keep their 10 um fingers and the VBN_OSC diode follows them; the extracted core has 243 devices. tune_dac is a string of ten switches and twelve resistors, 73 devices fewer than the tapped string with its multiplexer.
      - CPU table in the README
    * - G4
      - A window in front of every trim and gain pulse would cost 10 to 75 CPU-minutes a corner.
@@ -180,5 +180,5 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - G5
      - The driver's tail units kick VBN_DRV by about 17 mV, so a bit soon after a window runs less tail current.
      - minor
-     - VBN_DRV is held while DRV_EN is high, like VBN_OSC. The step after a window is gone (0.03 mV at worst), but the kick inside the bit still leaves the pulse mean 0.445 mV (tt) and 0.957 mV (ff_cold) from the window mean. A cascode on each unit met it but took 11 to 24 % of the peak, and 60 pF more on the line met it but delays the line's start-up past the 10 us before RST_N (driver notes). Open.
-     - driver bench (row driver_bias_offset, pending)
+     - VBN_DRV is held while DRV_EN is high, like VBN_OSC, on 110 pF, which leaves the pulse mean 0.17 mV (tt) and 0.36 mV (ff_cold) from the window mean. The held-drain loop's follower (8 um) and a 10 um filter charge the line within 11 us of power-up at ss_cold, and RST_N comes 15 us after AVDD (bias and driver notes).
+     - driver bench (row driver_bias_offset, every corner)

@@ -25,7 +25,7 @@ The oscillator's loads differ from the specification. It asks for diode-connecte
  +--v------------------------v--------v--+  OUTP/OUTN  +-----+----+   ANTP
  |      osc_core (with BAND caps)        |------------>|  driver  |--------> antenna
  +---------------------------------------+             +----------+   ANTN
-        bias: IBIAS -> one diode a line -> VBN_OSC, VBN_DRV (held in a burst), VBN_DLY, VBN_LIM
+        bias: IBIAS -> one diode a line, drains held at the outputs' level -> VBN_OSC, VBN_DRV (held in a burst), VBN_DLY, VBN_LIM
 ```
 
 ## Pins
@@ -36,7 +36,7 @@ The oscillator's loads differ from the specification. It asks for diode-connecte
 | VSS | ground | 0 V | ground and substrate tie of both domains |
 | IBIAS | input | AVDD | 5 uA reference current into the macro |
 | REFCLK | input | DVDD | 16 MHz reference clock |
-| RST_N | input | DVDD | asynchronous reset; calibration runs after its release, which must come at least 10 us after AVDD is up so that the held bias lines have charged |
+| RST_N | input | DVDD | asynchronous reset; calibration runs after its release, which must come at least 15 us after AVDD is up so that the held bias lines have charged |
 | DIN | input | DVDD | bit strobe, high for 2.5 ns for each pulse; blocked until CAL_DONE |
 | POL | input | DVDD | pulse polarity, stable from 1 ns before DIN rises until DIN falls |
 | GAIN[2:0] | input | DVDD | driver gain code, held while CAL_DONE is low |

@@ -55,7 +55,7 @@ Every mirror now has its diode in the outputs' finger width and length, and each
 
 ## Kick on the tail gate lines
 
-While idle the tails sit in triode with their drains at 0 V, and when OSC_EN or DRV_EN rises they release their channel charge onto the gate line, which recovered through the filter over about 230 ns. Each of VBN_OSC and VBN_DRV now has a hold switch between its filter resistor and the port, opened while the strobe is high, with 30 pF on the held side. The switch is a transmission gate: its nMOS takes the inverted strobe from an inverter in the block, and its pMOS takes the strobe itself, which keeps the held line defined in an operating point while the strobe is low (with an nMOS alone the osc bench's operating point failed at tt, extracted core). A 1 Mohm rhigh across each switch defines the held line in an operating point with the strobe high, as in the driver bench's AC run. By estimate it moves the held line by about 0.04 mV on average over a 250 ns window (a 7 mV kick across 1 Mohm into 30 pF).
+While idle the tails sit in triode with their drains at 0 V, and when OSC_EN or DRV_EN rises they release their channel charge onto the gate line, which recovered through the filter over about 230 ns. Each of VBN_OSC and VBN_DRV now has a hold switch between its filter resistor and the port, opened while the strobe is high, with the line's capacitors on the held side (now 40 pF on VBN_OSC and 110 pF on VBN_DRV). The switch is a transmission gate: its nMOS takes the inverted strobe from an inverter in the block, and its pMOS takes the strobe itself, which keeps the held line defined in an operating point while the strobe is low (with an nMOS alone the osc bench's operating point failed at tt, extracted core). A 1 Mohm rhigh across each switch defines the held line in an operating point with the strobe high, as in the driver bench's AC run. By estimate it moves the held line by about 0.04 mV on average over a 250 ns window (a 7 mV kick across 1 Mohm into 30 pF).
 
 With 20 pF the osc bench (tt, extracted core) gave VBN_OSC 0.7385 V over a 250 ns window and 0.7382 V over a pulse, an offset of 0.37 mV against the specification's 0.4 mV. A trace of the held line in the same run showed a kick of 7.3 mV, of which 1.9 mV arrives between 0.3 ns and 2 ns after OSC_EN while the tails leave triode, and the pulse mean holds that rise. The capacitors were raised to 30 pF (142 um square), and the same bench then gave 0.7363 V over the window, 0.7360 V over the pulse and an offset of 0.27 mV (tt, extracted core). The other corners have not been run.
 
@@ -136,3 +136,21 @@ Block benches on the final schematic (osc_core extracted, every other block from
 | power at 1 MHz PRF, top gain (uW) | 300 | 287.5 | | | |
 
 Every row that was met before is still met, and the bias row is met at every corner. The osc swing, already below its 0.76 V, fell at tt and ff_cold because the tails now run 562.5 uA there instead of 629 and 696 uA. The trim, gain, system and bands benches have not been run with this block, and cal_ctrl's target count needs a retrim for the new tail current before they are. The held VBN_DRV offset (driver bench) has not been run either.
+
+## VBN_DRV on 110 pF and the held lines at power-up
+
+In a bit the driver's tail drains follow the pair's common source, which runs low while the oscillator's swing builds, and reach the held VBN_DRV through the units' gate-drain capacitance (driver notes). With 30 pF the driver bench gave 0.445 mV at tt and 0.957 mV at ff_cold against 0.4 mV. C2 is now three cap_cmim of 156 um (C2, C2B and C2C, about 110 pF), which takes the offset to a third.
+
+From the old 1 um x 2 um followers and 40 um filters, a line of that size charged slowly after power-up. A scratch power-up deck (this block, osc_core, tune_dac, the limiter and the driver as in the driver bench, every strobe low, supplies and IBIAS ramped from zero in 100 ns, `uic`, 40 us) gave the following times for each line to come within 0.1 mV of its final level:
+
+| Followers MFO and MFD | R1 and R2 | Line | tt (us) | ss_cold (us) | ff_cold (us) |
+|---|---|---|---|---|---|
+| 1 um x 2 um | 40 um | VBN_DRV | 23.2 | 30.6 | 17.9 |
+| 1 um x 2 um | 40 um | VBN_OSC | 8.7 | 11.6 | 6.8 |
+| 4 um x 1 um | 20 um | VBN_DRV | 12.9 | 16.7 | 9.8 |
+| 8 um x 0.5 um | 10 um | VBN_DRV | | 10.6 | 5.8 |
+| 8 um x 0.5 um | 10 um | VBN_OSC | | 4.0 | 2.2 |
+
+The last row is drawn. The final approach is set by the follower loop's bandwidth and the filter into the held capacitance, and a 5 % step of IBIAS at 30 us in the same deck settled on both lines with no overshoot (90 % in 2.8 us on VBN_DRV and 1.1 us on VBN_OSC at ss_cold). RST_N must now come 15 us after AVDD (README, pins), and the system bench releases it there.
+
+A precharge path was drawn first, on the block before the held drains: sixteen copies of the VBN_DRV diode and its pMOS (80 uA) drove the held line through a 4 um switch until a timer on a 50 um cap_cmim ended, 4.8 to 7.1 us after power-up, with the line within 0.1 mV in 1.7 to 3.1 us and no static current added. It was not kept. The precharge lands on the copies' diode voltage rather than on the line diode's, and with the kit's mismatch models (fixed seeds 1 and 2, tt) the line was still 0.8 to 2.5 mV away at 10 us and reached 0.1 mV only at 19 to 24 us. The follower of the held-drain loop charges the line from the line diode's own loop instead.

@@ -24,3 +24,7 @@ At tt the pulse centre at gain codes 0 and 1 lies 9.7 % and 2.3 % below code 7 f
 | 4 | 368, then 353 for codes 1 to 7, with the stronger pre-drop of the oscillator (pulse notes, attempt 8) | centre at code 0 766.6 MHz at tt, 680.7 at ss_cold, 730.0 at ss_hot and 741.7 at ff_cold; ss_cold, where the search ends at band 0 and the pulse carries a low lobe (bandwidth 920 MHz), still misses | gain bench at each corner; ctrl bench (0 failures) |
 
 With the first sequence, at code 0 the single always-on unit passed a pulse whose -10 dB band ran from about 70 MHz up, so its midpoint moved with the low edge rather than with the oscillator; once the driver was enabled ahead of the oscillator, the code-0 centre followed its count at tt, ss_hot and ff_cold. The rows measure codes 7 (centre_freq) and 0 (low_gain_centre) only, so the targets of codes 1 to 6 rest on the centre-by-code table at tt and are not checked by a row after the trim. The table of centres by code was taken at tt alone.
+
+## Target count after the held-drain bias
+
+With the held diode drains the oscillator tails run 562.5 uA at every corner, and the trim bench at the old target (353, 706 MHz in a window) centred the antenna current at 757.6 to 760.7 MHz at tt, 742.0 to 745.9 at ss_cold, 761.7 to 765.4 at ss_hot and 723.4 to 726.3 at ff_cold (signoff sim trim at each corner, osc_core extracted). The lowest and highest centres lie about 0.75 % below 750 MHz on average, so the target of codes 1 to 7 is now 356 (712 MHz), which puts them at about 729.6 and 771.9 MHz. Code 0 keeps 368. The clean-clone CI run gives the trim, gain and system figures at the new count (README).

@@ -159,3 +159,17 @@ The antenna-current centre moves down by 5.3 to 6.5 MHz (about 0.8 %) against an
 The osc bench, which loads the oscillator with this driver at top gain, hardly moved at ss_hot (signoff sim osc, osc_core extracted). Its least tail margin stayed at 0.080 V, the least swing_v went from 0.630 to 0.631 V, the least start_pct from 113.6 to 113.7 % and bias_offset_mv from 0.057 to 0.056 mV.
 
 The power bench at tt gave 288.5 uW before and 283.2 uW after (signoff sim power, osc_core extracted). It starts from an operating point, so the longer start-up of the held line does not show there.
+
+## VBN_DRV held on 110 pF
+
+The bias block now holds VBN_DRV on about 110 pF, and its held-drain loop charges the line after power-up within 11 us at ss_cold (bias notes). The driver bench on this tree (signoff sim driver, osc_core extracted, every other block from its schematic), against the clean-clone CI figures with 30 pF and the old bias block:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bias_offset_mv | 0.445 / 0.170 | 0.082 / 0.028 | 0.012 / 0.014 | 0.957 / 0.355 |
+| peak_ma | 6.48 / 6.35 | 5.23 / 5.84 | 4.41 / 4.83 | 8.62 / 7.52 |
+| pole_ghz | 1.19 / 1.19 | 1.06 / 1.19 | 1.00 / 1.06 | 1.34 / 1.34 |
+| steer_pct | 99.26 / 98.22 | 99.42 / 98.37 | 95.60 / 92.36 | 99.89 / 99.71 |
+| source_sat_v | 0.165 / 0.166 | 0.074 / 0.019 | 0.052 / 0.005 | 0.265 / 0.334 |
+
+driver_bias_offset is met at every corner. The tail units now run their design current at every corner (about 270 uA, against 247 uA at the slow corners and 302 uA at ff_cold before), so the peak rose at the slow corners and fell at ff_cold. The sourcing mirror of slice 3 then keeps only 19 mV (ss_cold) and 5 mV (ss_hot) of Vsd over its Vsdsat. No row holds that margin, and the peak and gain rows are met, but the mirror is at the edge of saturation at the slow corners.
