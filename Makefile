@@ -32,13 +32,13 @@ run: deps all
 	signoff sim signoff/hinpulse.toml system --corner tt
 	@mkdir -p build/img
 	tclsh doc/plot_pulse.tcl build/signoff/hinpulse.sim.system/spec/system/tt/antenna.txt \
-	  19.699u 19.73u build/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
+	  24.699u 24.73u build/img/pulse_tt.png "whole circuit at tt, first bit after calibration"
 
 # the README's pulse plot, redrawn from the system bench of a whole sign-off run
 # (signoff run signoff/hinpulse.toml or .ci/run); RECORD names another run's antenna.txt
 RECORD ?= build/signoff/hinpulse/spec/system/tt/antenna.txt
 pulse-plot:
-	tclsh doc/plot_pulse.tcl $(RECORD) 19.699u 19.73u doc/img/pulse_tt.png \
+	tclsh doc/plot_pulse.tcl $(RECORD) 24.699u 24.73u doc/img/pulse_tt.png \
 	  "whole circuit at tt, first bit after calibration"
 
 # review runs too long for CI, at tt; review_tail reads the tail switches'
