@@ -155,7 +155,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - F7
      - CI needed about 850 CPU-minutes, and the system bench's settings ran the oscillator 0.7 to 1.0 % slow.
      - serious
-     - The system bench runs trapezoidal integration at reltol 1e-3 with KLU and 1 Tohm shunts (0.19 % from reltol 1e-4 at 5 ps on a window at ss_hot), powers up from zero, waits eight REFCLK cycles before each window (sized from dac_settle) and steps at up to 4 ns while idle, about 36 to 43 CPU-minutes a corner. Its CPU time and that of every bench are in the README. The whole still exceeds 240 CPU-minutes, mostly in the short-run searches of trim and gain, which the model replaces.
+     - The system bench runs trapezoidal integration at reltol 1e-3 with KLU and 1 Tohm shunts (0.19 % from reltol 1e-4 at 5 ps on a window at ss_hot), powers up from zero, waits eight REFCLK cycles before each window (sized from dac_settle) and steps at up to 4 ns while idle, 27.9 to 41.1 CPU-minutes a corner in the clean-clone CI run of 7e346b8, over its 35 at tt and ff_cold. Its CPU time and that of every bench are in the README. The whole still exceeds 240 CPU-minutes, mostly in the short-run searches of trim and gain, which the model replaces.
      - README, CPU table; pending list (ci_budget)
    * - G1
      - A 16 um2 diode at 5 uA would make every mirror 16 times larger.
@@ -175,7 +175,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - G4
      - A window in front of every trim and gain pulse would cost 10 to 75 CPU-minutes a corner.
      - serious
-     - trim and gain pulse from idle; the system bench checks pulses after calibration at every corner, and make review compares bits after a window with idle bits at every corner (0.21 to 0.49 %).
+     - trim and gain pulse from idle; the system bench checks pulses after calibration at every corner, and make review compares bits after a window with idle bits at every corner (0.21 to 0.49 % before the held-drain bias block, not run since).
      - system (row selfcal_spread); make review (review_after)
    * - G5
      - The driver's tail units kick VBN_DRV by about 17 mV, so a bit soon after a window runs less tail current.

@@ -46,37 +46,37 @@ The oscillator's loads differ from the specification. It asks for diode-connecte
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 15cd4de (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason, and a row marked "missed" below is one of them.
+The figures come from the clean-clone CI run of commit 7e346b8 (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason, and a row marked "missed" below is one of them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| centre error after the macro's own calibration, whole circuit | 4 % | 0.44 % (band 4, code 6) | 1.38 % (band 1, code 8) | 2.41 % (band 1, code 23) | 3.55 % (band 10, code 9) |
-| spread of the six bits after calibration, whole circuit | 1 % | 0.29 % | 0.32 % | 0.23 % | 0.28 % |
-| band and code found by the trim bench's search | | 4, 8 | 1, 11 | 1, 25 | 10, 11 |
-| centre of the antenna current, four antennas | 720 to 780 MHz | 755 to 758 MHz | 760 to 762 MHz | 764 to 767 MHz | 728 to 731 MHz |
-| step between neighbouring codes at the one found | 1.2 % | 0.15 % | 0.12 % | 0.09 % | 0.14 % |
-| -10 dB bandwidth | 450 MHz | 642 to 643 MHz | 625 to 626 MHz | 722 to 725 MHz | 616 to 618 MHz |
-| peak antenna current, top gain | 3 mA | 5.01 to 5.30 mA | 4.09 to 4.24 mA | 3.26 to 3.41 mA | 7.02 to 7.51 mA |
-| current 5 ns after the bit, share of the peak | 5 % | 0.10 % | 1.02 % | 0.92 % | 0.18 % |
-| gain span over 8 codes | 12 dB | 17.3 dB | 17.4 dB | 17.2 dB | 18.0 dB |
-| smallest gain step | 0 dB | 1.02 dB | 1.05 dB | 0.94 dB | 1.10 dB |
-| centre at gain code 0, after a search at code 0 | 720 to 780 MHz | 777 MHz | 790 MHz, missed | 812 MHz, missed | 748 MHz |
-| correlation of the two polarities, 10 mismatch samples | -0.9 | -0.997 at worst | -0.995 at worst | -0.995 at worst | -0.998 at worst |
-| average power, 1 MHz PRF, top gain | 300 uW | 288.6 uW | | | |
-| oscillator tail margin over Vdsat, osc bench | 50 mV | 0.143 V | 0.105 V | 0.080 V | 0.246 V |
-| oscillator drain swing, peak to peak, osc bench | 0.76 V | 0.65 V, missed | 0.66 V, missed | 0.63 V, missed | 0.66 V, missed |
-| lowest well voltage, osc bench | -0.2 V | -0.06 V | 0.01 V | 0.04 V | -0.14 V |
-| held VBN_OSC, pulse mean against window mean | 0.4 mV | 0.18 mV | 0.07 mV | 0.06 mV | 0.31 mV |
-| held VBN_DRV, pulse mean against window mean | 0.4 mV | 0.45 mV, missed | 0.08 mV | 0.01 mV | 0.96 mV, missed |
-| mirror outputs against design current at their running drains, bias bench | 5 % | 20.8 %, missed | 13.2 %, missed | 11.4 %, missed | 31.7 %, missed |
-| driver idle current, MID divider included | 0.1 uA | 1.40 uA, missed | 1.04 uA, missed | 1.17 uA, missed | 1.88 uA, missed |
-| fine span f(31)/f(0), smallest band, bands bench | 1.20 | 1.022 to 1.036 over the four corners, missed | | | |
+| centre error after the macro's own calibration, whole circuit | 4 % | 1.89 % (band 4, code 13) | 0.17 % (band 1, code 17) | 2.40 % (band 0, code 8) | 2.63 % (band 10, code 18) |
+| spread of the six bits after calibration, whole circuit | 1 % | 0.35 % | 0.29 % | 0.29 % | 0.25 % |
+| band and code found by the trim bench's search | | 4, 16 | 1, 20 | 0, 9 | 10, 17 |
+| centre of the antenna current, four antennas | 720 to 780 MHz | 764 to 767 MHz | 746 to 750 MHz | 767 to 770 MHz | 732 to 734 MHz |
+| step between neighbouring codes at the one found | 1.2 % | 0.12 % | 0.10 % | 0.14 % | 0.11 % |
+| -10 dB bandwidth | 450 MHz | 685 to 687 MHz | 708 to 713 MHz | 759 to 761 MHz | 626 to 628 MHz |
+| peak antenna current, top gain | 3 mA | 4.54 to 4.85 mA | 4.37 to 4.53 mA | 3.42 to 3.56 mA | 5.93 to 6.38 mA |
+| current 5 ns after the bit, share of the peak | 5 % | 0.42 % | 1.56 % | 1.42 % | 0.11 % |
+| gain span over 8 codes | 12 dB | 16.9 dB | 17.1 dB | 16.9 dB | 17.6 dB |
+| smallest gain step | 0 dB | 0.96 dB | 0.99 dB | 0.88 dB | 1.05 dB |
+| centre at gain code 0, after a search at code 0 | 720 to 780 MHz | 791 MHz, missed | 801 MHz, missed | 824 MHz, missed | 749 MHz |
+| correlation of the two polarities, 10 mismatch samples | -0.9 | -0.998 at worst | -0.995 at worst | -0.996 at worst | -0.998 at worst |
+| average power, 1 MHz PRF, top gain | 300 uW | 282.4 uW | | | |
+| oscillator tail margin over Vdsat, osc bench | 50 mV | 0.185 V | 0.098 V | 0.082 V | 0.322 V |
+| oscillator drain swing, peak to peak, osc bench | 0.76 V | 0.59 V, missed | 0.66 V, missed | 0.62 V, missed | 0.54 V, missed |
+| lowest well voltage, osc bench | -0.2 V | -0.05 V | 0.01 V | 0.04 V | -0.12 V |
+| held VBN_OSC, pulse mean against window mean | 0.4 mV | 0.19 mV | 0.06 mV | 0.06 mV | 0.33 mV |
+| held VBN_DRV, pulse mean against window mean | 0.4 mV | 0.17 mV | 0.03 mV | 0.01 mV | 0.36 mV |
+| mirror outputs against design current at their running drains, bias bench | 5 % | 2.98 % | 3.49 % | 3.78 % | 2.82 % |
+| driver idle current, MID divider included | 0.1 uA | 1.40 uA, missed | 1.04 uA, missed | 1.16 uA, missed | 1.89 uA, missed |
+| fine span f(31)/f(0), smallest band, bands bench | 1.20 | 1.029, missed | 1.022, missed | 1.024, missed | 1.035, missed |
 
 The pulse centres after calibration now follow the trim bench's pulses from idle. Before the repairs of the design review of the drawn core (F1 to F7 and G1 to G5 in doc/design_review.rst), the clamp nodes of the pre-drop and the driver's MID carried charge from one pulse or window to the next, and at ss_hot the whole circuit's own calibration put its pulses at 776 to 809 MHz. The clamp nodes now reset through rhigh resistors, MID has an idle divider and a hold after each bit, and the VBN_OSC and VBN_DRV lines are held through each burst, so a pulse runs the same tail current as a calibration window. The injection gates' inner nodes and the driver's tail nodes also floated between bits, and at ss_hot that put the positive and negative bits 1.6 % apart. The injection gates now keep their inner nodes at AVDD between bits (sequencer notes, pulse notes), and `make review` compares bits after a calibration window with bits from idle at every corner.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
-The plot is drawn by `make pulse-plot` (doc/plot_pulse.tcl) from the system bench's record of a whole sign-off run; the one shown comes from the CI run of 15cd4de at tt.
+The plot is drawn by `make pulse-plot` (doc/plot_pulse.tcl) from the system bench's record of a whole sign-off run; the one shown comes from the CI run of 7e346b8 at tt.
 
 ## Layout
 
@@ -90,7 +90,7 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KL
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run takes about 35 minutes of one core |
+| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run takes about 37 minutes of one core |
 | `make test` | tests of the Tcl measurements (the last line reads 'N passed, N failed') |
 | `signoff sim signoff/hinpulse.toml BENCH --corner CORNER` | one bench at one corner (for example `osc`, `tt`), while designing |
 | `make layout` | draws osc_core in Magic from layout/osc_core.tcl into build/layout/osc_core.gds; `make layout-plot` redraws doc/img/osc_core_layout.png |
@@ -102,24 +102,24 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KL
 
 ## CPU time
 
-Minutes of one core for each bench and corner in the clean-clone CI run of 15cd4de, taken from the first and last files of each run folder (every ngspice run is single-threaded, with up to about twelve runs sharing eight cores); for the system bench, ngspice's own analysis time is given, and its folder, which also holds the extraction and the post script, took 36.4, 32.6, 28.4 and 41.8 minutes. Sample counts are included in their corner.
+Minutes of one core for each bench and corner in the clean-clone CI run of 7e346b8, taken from the first and last files of each run folder (every ngspice run is single-threaded, with up to about twelve runs sharing eight cores); for the system bench, ngspice's own analysis time is given, and its folder, which also holds the extraction and the post script, took 39.6, 34.4, 30.4 and 43.8 minutes. Sample counts are included in their corner.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| system | 34.3 | 30.6 | 26.4 | 39.9 | 131.2 |
-| gain | 16.5 | 16.6 | 16.3 | 17.4 | 66.9 |
-| bands | 14.6 | 14.5 | 14.2 | 14.0 | 57.4 |
-| polarity (ten samples) | 11.1 | 11.9 | 10.9 | 11.8 | 45.7 |
-| driver (five samples at ss_hot) | 3.6 | 3.8 | 24.2 | 3.6 | 35.3 |
-| trim | 8.5 | 8.8 | 8.2 | 8.9 | 34.4 |
-| osc | 4.4 | 4.2 | 4.1 | 4.5 | 17.3 |
-| divider | 1.4 | 1.5 | 1.5 | 1.5 | 5.8 |
-| dac | 0.8 | 0.9 | 0.9 | 0.8 | 3.5 |
-| sequencer | 0.7 | 0.7 | 0.8 | 0.8 | 3.0 |
-| power, limiter, level_up, bias, ctrl | 1.3 | 0.5 | 0.5 | 0.5 | 2.4 |
-| all | | | | | about 403 |
+| system | 36.9 | 31.6 | 27.9 | 41.1 | 137.5 |
+| gain | 16.6 | 16.7 | 16.5 | 18.4 | 68.2 |
+| bands | 17.9 | 17.2 | 16.6 | 17.0 | 68.7 |
+| polarity (ten samples) | 11.6 | 11.7 | 12.7 | 14.3 | 50.3 |
+| driver (five samples at ss_hot) | 4.2 | 4.2 | 25.6 | 4.2 | 38.2 |
+| trim | 7.9 | 7.7 | 7.5 | 8.4 | 31.5 |
+| osc | 5.0 | 4.7 | 4.7 | 5.4 | 19.8 |
+| divider | 2.0 | 2.1 | 2.0 | 2.1 | 8.2 |
+| sequencer | 1.2 | 1.3 | 1.2 | 1.2 | 4.9 |
+| dac | 0.8 | 0.5 | 0.6 | 0.4 | 2.3 |
+| power, limiter, level_up, bias, ctrl | 1.7 | 0.7 | 0.8 | 0.7 | 3.9 |
+| all | | | | | about 433 |
 
-The whole CI run took 59.8 minutes of wall time and 418 minutes of user CPU time, against the 240 CPU-minutes that CI is budgeted at (pending item ci_budget). The system bench stays within its 35 CPU-minutes at tt, ss_cold and ss_hot, and takes 39.9 at ff_cold.
+The whole CI run took 66.4 minutes of wall time and 456 minutes of user CPU time, against the 240 CPU-minutes that CI is budgeted at (pending item ci_budget). The system bench stays within its 35 CPU-minutes at ss_cold and ss_hot, and takes 36.9 at tt and 41.1 at ff_cold (105,667 and 122,742 time points, against 97,618 and 84,841 at ss_cold and ss_hot). The ten-switch tune_dac took 73 devices off the whole circuit, and RST_N now comes 5 us later, which adds idle time points.
 
 ## Layout of the project
 
