@@ -154,6 +154,6 @@ With the 16 um stacks as drawn (two fingers), runs on this tree with osc_core ex
 
 The stronger injection also settles the polarity: the sample that gave -0.885 at ss_cold now gives -0.995. The first bit after a window is still the lowest at every corner, by 0.2 to 0.5 %, which MID and the driver's tail nodes leave. At gain code 0 the centre moved up by 1.6 % at ss_hot, further from its row.
 
-The whole circuit with the redrawn injection gates (system bench, clean-clone CI run of 15cd4de, osc_core extracted) calibrated to 0.44 % at tt, 1.38 % at ss_cold, 2.41 % at ss_hot and 3.55 % at ff_cold, with the six bits after calibration within 0.23 to 0.32 % of each other at every corner (1.66 % at ss_hot before). The ff_cold error, with its pulses near 723 MHz, leaves the least margin against the 4 % row, since the gates lowered the pulse centre there by about 0.7 %.
+The whole circuit with the redrawn injection gates (system bench, clean-clone CI run of a commit with the design of fda88c7, osc_core extracted) calibrated to 0.44 % at tt, 1.38 % at ss_cold, 2.41 % at ss_hot and 3.55 % at ff_cold, with the six bits after calibration within 0.23 to 0.32 % of each other at every corner (1.66 % at ss_hot before). The ff_cold error, with its pulses near 723 MHz, leaves the least margin against the 4 % row, since the gates lowered the pulse centre there by about 0.7 %.
 
 The review_after runs above were made before the held-drain bias block, the 110 pF VBN_DRV and the target count of 356; make review has not been run since.
