@@ -175,7 +175,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - G4
      - A window in front of every trim and gain pulse would cost 10 to 75 CPU-minutes a corner.
      - serious
-     - trim and gain pulse from idle; the system bench checks pulses after calibration at every corner, and make review compares bits after a window with idle bits at every corner (0.21 to 0.49 % before the held-drain bias block, not run since).
+     - trim and gain pulse from idle; the system bench checks pulses after calibration at every corner, and make review compares bits after a window with idle bits at every corner (0.18 to 0.45 % at tt, ss_hot and ff_cold and 0.55 % at ss_cold against 0.5 %, on the tree of 7e346b8; pulse notes).
      - system (row selfcal_spread); make review (review_after)
    * - G5
      - The driver's tail units kick VBN_DRV by about 17 mV, so a bit soon after a window runs less tail current.

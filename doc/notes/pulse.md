@@ -156,4 +156,13 @@ The stronger injection also settles the polarity: the sample that gave -0.885 at
 
 The whole circuit with the redrawn injection gates (system bench, clean-clone CI run of a commit with the design of fda88c7, osc_core extracted) calibrated to 0.44 % at tt, 1.38 % at ss_cold, 2.41 % at ss_hot and 3.55 % at ff_cold, with the six bits after calibration within 0.23 to 0.32 % of each other at every corner (1.66 % at ss_hot before). The ff_cold error, with its pulses near 723 MHz, leaves the least margin against the 4 % row, since the gates lowered the pulse centre there by about 0.7 %.
 
-The review_after runs above were made before the held-drain bias block, the 110 pF VBN_DRV and the target count of 356; make review has not been run since.
+The review_after runs above were made before the held-drain bias block, the 110 pF VBN_DRV and the target count of 356. On the tree of 7e346b8 review_after gave the following (signoff sim of review/review.toml at each corner, osc_core extracted, search at gain code 7); review_window and review_tail were not run:
+
+| Corner | Band, code | Idle bits (MHz) | Bits after the window (MHz) | Worst (limit 0.5 %) |
+|---|---|---|---|---|
+| tt | 4, 16 | 765.1 and 766.4 | 763.7 to 766.1 | 0.18 % |
+| ss_cold | 1, 20 | 747.4 and 750.2 | 749.5 to 751.5 | 0.55 %, missed |
+| ss_hot | 0, 9 | 768.3 and 769.1 | 764.8 to 767.8 | 0.45 % |
+| ff_cold | 10, 17 | 732.7 and 731.3 | 729.7 to 731.1 | 0.40 % |
+
+At ss_cold the first bit after the window centres 0.55 % above the positive idle bit, while at the other corners it is the lowest bit. The cause has not been traced.
