@@ -24,7 +24,7 @@ IBIAS runs into a 2 um x 4 um diode of two fingers (8 um2). One copy of the same
 | VBN_DLY | one 2 um x 2 um finger | 2.5 uA | 2.5 uA a finger: MD3 90, MD10 62.5, MH3 25, MC3 and MC10 7.5 uA | held amid the sources' running levels |
 | VBN_LIM | one 2 um x 2 um finger | 2.5 uA | 77.5 uA in MT1 (31 fingers) | at its own gate |
 
-On VBN_OSC, VBN_DRV and VBN_DLY the pMOS copy feeds its line diode through an nMOS cascode, and the diode's gate is driven by a 1 um x 2 um source follower from the cascode's drain, loaded by a 1 um x 8 um sink on IBIAS (about 0.6 uA). The loop sets the diode's gate so that the diode takes the copy's current with its drain one cascode Vgs below the cascode's gate. The cascode gates sit on taps of an rppd string from AVDD, 0.5 um wide, carrying 1.25 uA from a copy of the reference diode (2 um x 8 um):
+On VBN_OSC, VBN_DRV and VBN_DLY the pMOS copy feeds its line diode through an nMOS cascode, and the diode's gate is driven by a source follower from the cascode's drain (8 um x 0.5 um on VBN_OSC and VBN_DRV, 1 um x 2 um on VBN_DLY), loaded by a 1 um x 8 um sink on IBIAS (about 0.6 uA). The loop sets the diode's gate so that the diode takes the copy's current with its drain one cascode Vgs below the cascode's gate. The cascode gates sit on taps of an rppd string from AVDD, 0.5 um wide, carrying 1.25 uA from a copy of the reference diode (2 um x 8 um):
 
 | Resistor | From | To | Length |
 |---|---|---|---|
