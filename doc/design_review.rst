@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, E1 to E5 come from a reading of the revised plan after that cut, F1 to F7 from a review of the design as built with osc_core drawn, and G1 to G5 from a reading of the repairs that F1 to F7 called for. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, with osc_core extracted from its layout and the other blocks from their schematics.
+The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, E1 to E5 come from a reading of the revised plan after that cut, F1 to F7 from a review of the design as built with osc_core drawn, G1 to G5 from a reading of the repairs that F1 to F7 called for, and H1 from a divider run at fast MOS, 0 C and DVDD 1.08 V. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, with osc_core extracted from its layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,8 @@ The plan was reviewed before design work by readers who had no part in it and we
      - minor
      - VBN_DRV is held while DRV_EN is high, like VBN_OSC, on 110 pF, which leaves the pulse mean 0.17 mV (tt) and 0.36 mV (ff_cold) from the window mean. The held-drain loop's follower (8 um) and a 10 um filter charge the line within 11 us of power-up at ss_cold, and RST_N comes 15 us after AVDD (bias and driver notes).
      - driver bench (row driver_bias_offset, every corner)
+   * - H1
+     - ff, 0 C, DVDD 1.08 V: the sample keepers fought each evaluation, and a 755 MHz window counted 13.
+     - serious
+     - Keepers removed; stages 1 to 3 take a 0.26 um clocked input pMOS (divider notes).
+     - divider_hot, corner ff_cold_low

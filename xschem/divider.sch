@@ -96,18 +96,9 @@ C {lab_wire.sym} 320 145 0 0 {name=l6 sig_type=std_logic lab=TOP0}
 C {lab_wire.sym} 380 300 0 0 {name=l7 sig_type=std_logic lab=SAMPLE0}
 C {lab_wire.sym} 740 145 0 0 {name=l8 sig_type=std_logic lab=GUARD0}
 C {lab_wire.sym} 880 245 0 0 {name=l9 sig_type=std_logic lab=EVAL0}
-C {lab_wire.sym} 700 345 0 0 {name=l10 sig_type=std_logic lab=FOOT0}
+C {lab_wire.sym} 740 345 0 0 {name=l10 sig_type=std_logic lab=FOOT0}
 C {lab_wire.sym} 1020 345 0 0 {name=l11 sig_type=std_logic lab=LATCH0}
 C {lab_wire.sym} 1130 245 0 0 {name=l12 sig_type=std_logic lab=STATE0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=MN08 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 360 0 1 {name=l13 sig_type=std_logic lab=VSS}
-N 620 330 620 300 {}
-N 580 360 560 360 {}
-C {lab_pin.sym} 560 360 0 0 {name=l14 sig_type=std_logic lab=EVAL0}
-N 620 390 620 420 {}
-N 620 420 660 420 {}
-N 660 420 660 345 {}
-N 660 345 740 345 {}
 C {sg13g2_pr/cap_cpara.sym} 400 330 0 0 {name=CS0 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 400 360 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 275 0 0 {name=CE0 model=cparasitic C=0.5f spiceprefix=X}
@@ -135,8 +126,6 @@ T {while the clock is low} 240 -65 0 0 0.2 0.2 {}
 T {blocks the precharge during reset} 760 75 0 0 0.2 0.2 {}
 T {static reset, forces state high} 890 400 0 0 0.2 0.2 {}
 T {output buffer, q is the inverse of state} 1160 340 0 0 0.2 0.2 {}
-T {weak keeper, wins over the leak of mp02} 500 525 0 0 0.2 0.2 {}
-T {at ff 70 C, loses the race at the clock edge} 500 550 0 0 0.2 0.2 {}
 T {wire estimates} 380 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=MP11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1520 100 1530 100 {}
@@ -144,7 +133,7 @@ N 1530 100 1530 50 {}
 N 1530 50 1520 50 {}
 N 1520 70 1520 0 {}
 N 1520 130 1520 160 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 190 0 0 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 190 0 0 {name=MP12 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 1 {name=l18 sig_type=std_logic lab=DVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 360 0 0 {name=MN11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1520 360 1530 360 {}
@@ -218,18 +207,9 @@ C {lab_wire.sym} 1520 145 0 0 {name=l23 sig_type=std_logic lab=TOP1}
 C {lab_wire.sym} 1580 300 0 0 {name=l24 sig_type=std_logic lab=SAMPLE1}
 C {lab_wire.sym} 1940 145 0 0 {name=l25 sig_type=std_logic lab=GUARD1}
 C {lab_wire.sym} 2080 245 0 0 {name=l26 sig_type=std_logic lab=EVAL1}
-C {lab_wire.sym} 1900 345 0 0 {name=l27 sig_type=std_logic lab=FOOT1}
+C {lab_wire.sym} 1940 345 0 0 {name=l27 sig_type=std_logic lab=FOOT1}
 C {lab_wire.sym} 2220 345 0 0 {name=l28 sig_type=std_logic lab=LATCH1}
 C {lab_wire.sym} 2330 245 0 0 {name=l29 sig_type=std_logic lab=STATE1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=MN18 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 360 0 1 {name=l30 sig_type=std_logic lab=VSS}
-N 1820 330 1820 300 {}
-N 1780 360 1760 360 {}
-C {lab_pin.sym} 1760 360 0 0 {name=l31 sig_type=std_logic lab=EVAL1}
-N 1820 390 1820 420 {}
-N 1820 420 1860 420 {}
-N 1860 420 1860 345 {}
-N 1860 345 1940 345 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 330 0 0 {name=CS1 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 1600 360 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2100 275 0 0 {name=CE1 model=cparasitic C=0.5f spiceprefix=X}
@@ -253,13 +233,15 @@ N 1460 100 1460 450 {}
 N 1480 360 1460 360 {}
 N 2280 500 2600 500 {}
 T {clocked by state0, and so on down the chain} 1440 -90 0 0 0.2 0.2 {}
+T {clocked input pmos at twice the minimum length, so its leak} 1440 -65 0 0 0.2 0.2 {}
+T {cannot lift a low sample while this clock is held high} 1440 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 100 0 0 {name=MP21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2720 100 2730 100 {}
 N 2730 100 2730 50 {}
 N 2730 50 2720 50 {}
 N 2720 70 2720 0 {}
 N 2720 130 2720 160 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 190 0 0 {name=MP22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 190 0 0 {name=MP22 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 190 0 1 {name=l35 sig_type=std_logic lab=DVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 360 0 0 {name=MN21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2720 360 2730 360 {}
@@ -333,18 +315,9 @@ C {lab_wire.sym} 2720 145 0 0 {name=l40 sig_type=std_logic lab=TOP2}
 C {lab_wire.sym} 2780 300 0 0 {name=l41 sig_type=std_logic lab=SAMPLE2}
 C {lab_wire.sym} 3140 145 0 0 {name=l42 sig_type=std_logic lab=GUARD2}
 C {lab_wire.sym} 3280 245 0 0 {name=l43 sig_type=std_logic lab=EVAL2}
-C {lab_wire.sym} 3100 345 0 0 {name=l44 sig_type=std_logic lab=FOOT2}
+C {lab_wire.sym} 3140 345 0 0 {name=l44 sig_type=std_logic lab=FOOT2}
 C {lab_wire.sym} 3420 345 0 0 {name=l45 sig_type=std_logic lab=LATCH2}
 C {lab_wire.sym} 3530 245 0 0 {name=l46 sig_type=std_logic lab=STATE2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 360 0 0 {name=MN28 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 360 0 1 {name=l47 sig_type=std_logic lab=VSS}
-N 3020 330 3020 300 {}
-N 2980 360 2960 360 {}
-C {lab_pin.sym} 2960 360 0 0 {name=l48 sig_type=std_logic lab=EVAL2}
-N 3020 390 3020 420 {}
-N 3020 420 3060 420 {}
-N 3060 420 3060 345 {}
-N 3060 345 3140 345 {}
 C {sg13g2_pr/cap_cpara.sym} 2800 330 0 0 {name=CS2 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 2800 360 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3300 275 0 0 {name=CE2 model=cparasitic C=0.5f spiceprefix=X}
@@ -373,7 +346,7 @@ N 3930 100 3930 50 {}
 N 3930 50 3920 50 {}
 N 3920 70 3920 0 {}
 N 3920 130 3920 160 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 190 0 0 {name=MP32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 190 0 0 {name=MP32 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 190 0 1 {name=l52 sig_type=std_logic lab=DVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 360 0 0 {name=MN31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3920 360 3930 360 {}
@@ -447,18 +420,9 @@ C {lab_wire.sym} 3920 145 0 0 {name=l57 sig_type=std_logic lab=TOP3}
 C {lab_wire.sym} 3980 300 0 0 {name=l58 sig_type=std_logic lab=SAMPLE3}
 C {lab_wire.sym} 4340 145 0 0 {name=l59 sig_type=std_logic lab=GUARD3}
 C {lab_wire.sym} 4480 245 0 0 {name=l60 sig_type=std_logic lab=EVAL3}
-C {lab_wire.sym} 4300 345 0 0 {name=l61 sig_type=std_logic lab=FOOT3}
+C {lab_wire.sym} 4340 345 0 0 {name=l61 sig_type=std_logic lab=FOOT3}
 C {lab_wire.sym} 4620 345 0 0 {name=l62 sig_type=std_logic lab=LATCH3}
 C {lab_wire.sym} 4730 245 0 0 {name=l63 sig_type=std_logic lab=STATE3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 360 0 0 {name=MN38 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 360 0 1 {name=l64 sig_type=std_logic lab=VSS}
-N 4220 330 4220 300 {}
-N 4180 360 4160 360 {}
-C {lab_pin.sym} 4160 360 0 0 {name=l65 sig_type=std_logic lab=EVAL3}
-N 4220 390 4220 420 {}
-N 4220 420 4260 420 {}
-N 4260 420 4260 345 {}
-N 4260 345 4340 345 {}
 C {sg13g2_pr/cap_cpara.sym} 4000 330 0 0 {name=CS3 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 4000 360 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 4500 275 0 0 {name=CE3 model=cparasitic C=0.5f spiceprefix=X}

@@ -24,3 +24,22 @@ Two fuller keeper sets were tried first on the same corner and failed to count. 
 | ff_hot_low, sample keeper and wire loads | 0 | 0 | 0 |
 | ss_hot_bcs and ff_cold_wcs, sample keeper and wire loads | 0 | 0 | 0 |
 | tt, ss_cold, ss_hot, ff_cold of signoff/hinpulse.toml, sample keeper and wire loads | 0 | 0 | 0 |
+
+## Count lost at ff 0 C and DVDD 1.08 V, and the keepers removed
+
+At ff, 0 C and DVDD 1.08 V the divider stopped counting: the fourth stage stopped toggling, Q3 stayed high and the divider bench gave count_err 24 (corner ff_cold_low of signoff/divider_hot.toml, schematic). A bench of the same clock path with a 100 MHz clock for 24 edges read 8, and 188 edges at 755 MHz read 12. With the same netlist the divider bench met every row at ff 0 C with DVDD 1.2 and 1.32 V, at ff 70 C with 1.08 V, and at tt and ss at 0 C with 1.08 V. The sign-off corners pair fast MOS at 0 C with 1.32 V, and ff_hot_low is at 70 C, so none of them showed it.
+
+The sample keepers caused it. A keeper conducts while its stage's clock is high and EVAL is high, and EVAL is still precharged high when the clock rises, so at every evaluation the keeper discharges SAMPLE, the gate of the evaluating nMOS, while EVAL is being pulled down. The rising STATE then pulls SAMPLE down through the input nMOS as well. At 0 C and 1.08 V SAMPLE fell before EVAL had passed the threshold of the STATE stage, so EVAL2 stopped at 0.51 V and STATE2 at 0.76 V, and the next stage saw no clock edge. The keeper is not weak. With gate and drain at 1.08 V, its 0.15/0.5 um nMOS carries 38 uA at ff 0 C, against 179 uA for one 0.5/0.13 um evaluating nMOS.
+
+The keepers countered the leak of the clocked input pMOS (MP12, MP22 and MP32) onto a low SAMPLE while the stage's clock is held high. That pMOS now has twice the minimum length (0.26 um) in stages 1 to 3, and the keepers are gone. At ff 70 C and 1.08 V its off current falls from 2.1 nA to 0.34 nA. Stage 0 keeps 0.13 um, since its clock is held low between windows and its SAMPLE never floats. Over the eight 300 ns holds of the divider bench at ff 70 C and DVDD 1.32 V, a floating low SAMPLE now stays between -0.10 and 0.07 V, and a low EVAL under a high clock, which leaks up through its precharge pMOS as before, rises to 0.36 V at most (0.22 V at 1.08 V).
+
+Every run below is the divider bench (benches/divider.sp) on the netlist of the schematic, as a plain ngspice deck with the kit's MOS corner, or the 100 MHz clock path described above where marked.
+
+| Attempt | ff, 0 C, 1.08 V | ff, 70 C, 1.08 V | Kept |
+|---|---|---|---|
+| before | count_err 24; 100 MHz reads 8 of 24 | every row met | |
+| keepers removed | every row met; 100 MHz reads 24 | count_err 8, hold_err 1 | no |
+| input nMOS of the first stage in series with an nMOS gated by EVAL, so SAMPLE cannot fall while EVAL falls; keepers kept | 100 MHz reads 4, and stage 1 fails as well | not run | no |
+| keepers removed, clocked input pMOS of stages 1 to 3 at 0.26 um | every row met | every row met | yes |
+
+The last row also met count_err, hold_err and rst_err of 0 at tt, ss and ff, at 0 and 70 C, with DVDD at 1.08, 1.2 and 1.32 V (eighteen runs), and at tt, 27 C and 1.2 V. `signoff sim signoff/divider_hot.toml divider` met every row at ff_cold_low and ff_hot_low. At ss, 0 C and 1.08 V the 100 MHz path deck counted 60 edges exactly at 1.5, 1.8 and 2.1 GHz both before and after the change.
