@@ -43,3 +43,12 @@ Every run below is the divider bench (benches/divider.sp) on the netlist of the 
 | keepers removed, clocked input pMOS of stages 1 to 3 at 0.26 um | every row met | every row met | yes |
 
 The last row also met count_err, hold_err and rst_err of 0 at tt, ss and ff, at 0 and 70 C, with DVDD at 1.08, 1.2 and 1.32 V (eighteen runs), and at tt, 27 C and 1.2 V. `signoff sim signoff/divider_hot.toml divider` met every row at ff_cold_low and ff_hot_low. At ss, 0 C and 1.08 V the 100 MHz path deck counted 60 edges exactly at 1.5, 1.8 and 2.1 GHz both before and after the change.
+
+The whole count path was run once at ff_cold_low (ff, 0 C, AVDD 2.75 V, DVDD 1.08 V, bcs passives) in a scratch deck outside the project's benches: hinpulse_tx with osc_core extracted and every other block from its schematic, supplies ramped from zero in 100 ns, IBIAS 5 uA drawn from AVDD with 1 pF, every logic input through an sg13g2_buf_2 on DVDD, GAIN 7, TX_EN low, band 7 and code 16 (the first window of the search), DIV_RST released and CAL_RUN raised for 250 ns 15 us after power-up, the nominal antenna, and 2 fF on each Q. It ran Gear integration at reltol 1e-3 with trtol 1 and KLU, because trapezoidal integration stopped at about 350 ns of the power-up (timestep too small at IBIAS) in some runs of this deck. The count is read as cal_ctrl reads it, 2 x (16 x Q3 falls + Q) at the end of READ.
+
+| Divider | Limiter edges | Q3 falls | Q at the read | count2 | Drains |
+|---|---|---|---|---|---|
+| before, with the keepers | 189 | 0 | 13 | 26 | 755.0 MHz |
+| as now | 189 | 11 | 13 | 378 | 755.1 MHz |
+
+With 378 above the band-7 split of 361, the controller's first window now keeps BAND[3] set, where 26 cleared it and sent the search towards band 0.
