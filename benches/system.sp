@@ -45,8 +45,10 @@ xant ANTP ANTN antenna ca=4.5p la=6n
 .control
 set num_threads=1
 * trapezoidal at reltol 1e-3, since 2e-3 ran a free window 0.39 % slow at ss_hot (system
-* notes); the bridges force trtol to 1, and the 4 ns step acts only on the idle stretches
-option method=trap reltol=1e-3 rshunt=1e12 klu
+* notes); the bridges force trtol to 1, and the 4 ns step acts only on the idle stretches.
+* xmu 0.49 damps the trapezoidal rule slightly: undamped, the power-up stopped on a
+* timestep too small at node ibias at some corners (system notes)
+option method=trap reltol=1e-3 xmu=0.49 rshunt=1e12 klu
 save v(xant.a) v(xant.b) v(xdut.xtx.vbn_osc) v(CAL_DONE) v(BAND3) v(BAND2) v(BAND1) v(BAND0) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 tran 20p 28.85u 0 4n uic
 rusage everything

@@ -10,7 +10,7 @@ The divider bench at the crossing ff_hot_low of crossings/crossings.toml (ff, 70
 
 A transient of the same deck with the inner nodes saved showed the cause in the first hold phase, the only one examined. With the clock held low after a count of 12, stage 2 sits with its own clock (STATE1) high and its state low. Its SAMPLE node is then low and floats, since MP22 is off through its gate and MN21 through STATE2. It leaked up through MP22 from -0.10 V to 0.11 V in 170 ns and began to turn MN22 on, which pulled EVAL2 from 0.85 V to 0.60 V, so STATE2 had risen to 0.27 V by the end of the 300 ns window. The other dynamic nodes moved far less in the same run: a low EVAL under a high clock (EVAL1) rose from 0.05 V to 0.23 V, and a state under a low clock held within 0.04 V.
 
-The fix is a weak nMOS keeper in every stage (MN08, MN18, MN28, MN38, W 0.15 um, L 0.5 um) from SAMPLE to FOOT, gated by EVAL. It conducts only while the stage's clock is high (FOOT is grounded through the clocked foot device, MN03 in stage 0, only then) and EVAL is high, which is exactly the case that failed, and it turns itself off as EVAL falls in a normal evaluation. Wire estimates of 0.5 fF on SAMPLE and EVAL and 1 fF on STATE were added at the same time, since the schematic had none.
+The fix then was a weak nMOS keeper in every stage (MN08, MN18, MN28, MN38, W 0.15 um, L 0.5 um) from SAMPLE to FOOT, gated by EVAL. It conducted only while the stage's clock was high (FOOT is grounded through the clocked foot device, MN03 in stage 0, only then) and EVAL was high, which is exactly the case that failed, and it was meant to turn itself off as EVAL falls in a normal evaluation. The keepers fought that evaluation at ff 0 C and were removed (last section). Wire estimates of 0.5 fF on SAMPLE and EVAL and 1 fF on STATE were added at the same time, since the schematic had none.
 
 Two fuller keeper sets were tried first on the same corner and failed to count. A pMOS from GUARD to EVAL and an nMOS from EVAL to FOOT, both gated by STATE (with the sample keeper, all 0.15/0.5 um), gave count_err 37 at ff_hot_low and at ss_cold, because the EVAL keeper pulls EVAL down at the clock edge before the old high STATE has fallen, so the stage latches. The pMOS alone with the sample keeper still gave count_err 34 and hold_err 1 at ff_hot_low.
 

@@ -71,3 +71,29 @@ With idle steps of up to 4 ns, the post script copies each bit from 9 ns before 
 tune_dac is now drawn as a string of ten switches and twelve resistors (tune_dac notes), which takes 73 devices, 52 of them hv pMOS, off the bench. Its dac bench meets every row at the four corners. The controller's eight-cycle settling wait was left as it is. The settling stretches are idle time, about 2 % of the points at tt, and the dac_settle row is stated against that wait.
 
 A whole-circuit run at ff_cold with this tune_dac (`signoff sim signoff/hinpulse.toml system --corner ff_cold --samples 0`, osc_core extracted) was started at 13:54 and had not finished when these notes were written, so its figures and CPU time are not recorded here. Other savings (blocks that are static through the run) were not tried.
+
+## Power-up stopped at IBIAS, and a damped trapezoidal rule
+
+The clean-clone CI run of bcba7ad, the first with the divider's keepers removed, stopped the bench at ss_cold 558 ns into the power-up with a timestep too small at node ibias, so the selfcal, precal_blocked, selfcal_spread and symbols rows had no value there. The bench's own deck cut at 0.8 us (ss_cold, the CI run's netlist) showed nothing physical at that time: IBIAS sat at 0.982 V and moved by 0.1 mV in the last 20 ns, and Newton's method failed at every step from 4 ns down to 5e-21 s. itl4 of 20, 50 and 100, gmin 1e-11, abstol 1e-11 and cshunt 1e-18 failed at the same time, and the sparse solver in place of KLU failed as well. The cut deck passed with the divider of the netlist before, with rshunt at 1e11 or 1e13, without rshunt, and with xmu 0.49. With rshunt at 1e13 the whole bench then stopped at tt, 399 ns into the power-up, at the same node. A scratch deck of the count path with trapezoidal integration stopped the same way at ff, 0 C and DVDD 1.08 V in three of five runs (divider notes). The failure follows small changes of the netlist or of the options, so the run sits on the edge of convergence during the power-up, with no circuit event behind it.
+
+xmu below 0.5 blends a little backward Euler into the trapezoidal rule, which damps the errors of nodes whose time constants are far below the 4 ns idle step. The bench now runs with xmu 0.49. On the window copy described above (band and code from the CI run at each corner, `signoff sim` on scratch configurations, osc_core extracted) it stays closer to the reference than the undamped rule:
+
+| corner | band, code | method, reltol, maximum step | window (MHz) | against reference | time points |
+|---|---|---|---|---|---|
+| tt | 4, 13 | gear, 1e-4, 5 ps | 711.13 | reference | 57,295 |
+| tt | 4, 13 | trap, 1e-3, 4 ns | 710.79 | -0.048 % | 8,559 |
+| tt | 4, 13 | trap, 1e-3, 4 ns, xmu 0.49 | 711.38 | +0.035 % | 8,584 |
+| ss_hot | 0, 8 | gear, 1e-4, 5 ps | 713.12 | reference | 57,181 |
+| ss_hot | 0, 8 | trap, 1e-3, 4 ns | 711.62 | -0.210 % | 6,527 |
+| ss_hot | 0, 8 | trap, 1e-3, 4 ns, xmu 0.49 | 712.54 | -0.081 % | 6,505 |
+
+The undamped rule had drifted past the 0.2 % aimed at, at ss_hot, on this tree. Whole-circuit runs with xmu 0.49 (the CI run's decks with only the option changed, ngspice run directly, osc_core extracted, about ten simulations sharing eight cores) met every row at the four corners:
+
+| corner | band, code | fc_err_pct | fc_spread_pct | blocked (uA) | time points | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 4, 12 | 1.834 | 0.317 | 0.657 | 105,093 | 56.9 |
+| ss_cold | 1, 16 | 0.172 | 0.287 | 0.803 | 97,241 | 51.0 |
+| ss_hot | 1, 31 | 2.254 | 0.410 | 0.473 | 77,938 | 39.2 |
+| ff_cold | 10, 17 | 2.711 | 0.244 | 0.774 | 123,574 | 65.2 |
+
+The undamped runs of the same CI run gave band 4 code 13 at tt, band 0 code 8 at ss_hot and band 10 code 18 at ff_cold. The damped window runs about 0.1 % faster, so the search ends one code lower at tt and ff_cold, and at ss_hot it lands on the top of band 1 in place of band 0, the gap of the bands there (band_overlap). The CPU times are those of a machine loaded well beyond CI's, and the time points match the CI run's within 1 %.
