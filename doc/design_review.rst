@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, E1 to E5 come from a reading of the revised plan after that cut, F1 to F7 from a review of the design as built with osc_core drawn, G1 to G5 from a reading of the repairs that F1 to F7 called for, and H1 from a divider run at fast MOS, 0 C and DVDD 1.08 V. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, with osc_core extracted from its layout and the other blocks from their schematics.
+The plan was reviewed before design work by readers who had no part in it and were given only the specification and the plan. The table keeps each fault they showed, with the run that now covers it. Faults R1 to R9 come from that review, C1 to C3 from a second reading of the plan, D1 to D5 were found by simulation while the first transistor cut was built, E1 to E5 come from a reading of the revised plan after that cut, F1 to F7 from a review of the design as built with osc_core drawn, G1 to G5 from a reading of the repairs that F1 to F7 called for, H1 from a divider run at fast MOS, 0 C and DVDD 1.08 V, and H2 from trim runs at the ends of the AVDD range. Every run named here is a bench of signoff/hinpulse.toml unless it says otherwise, with osc_core extracted from its layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The plan was reviewed before design work by readers who had no part in it and we
      - serious
      - Keepers removed; stages 1 to 3 take a 0.26 um clocked input pMOS (divider notes).
      - divider_hot, corner ff_cold_low
+   * - H2
+     - tt, 2.25 V: pulses centre at 779 to 785 MHz after the search, since the injection follows AVDD and the window count cannot see it.
+     - serious
+     - None: six strobe-timing attempts left it (pulse notes).
+     - avdd_range, centre_freq

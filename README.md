@@ -74,6 +74,8 @@ The figures come from the clean-clone CI run of commit 7e346b8 (`.ci/run`, `sign
 
 The pulse centres after calibration now follow the trim bench's pulses from idle. Before the repairs of the design review of the drawn core (F1 to F7 and G1 to G5 in doc/design_review.rst), the clamp nodes of the pre-drop and the driver's MID carried charge from one pulse or window to the next, and at ss_hot the whole circuit's own calibration put its pulses at 776 to 809 MHz. The clamp nodes now reset through rhigh resistors, MID has an idle divider and a hold after each bit, and the VBN_OSC and VBN_DRV lines are held through each burst, so a pulse runs the same tail current as a calibration window. The injection gates' inner nodes and the driver's tail nodes also floated between bits, and at ss_hot that put the positive and negative bits 1.6 % apart. The injection gates now keep their inner nodes at AVDD between bits (sequencer notes, pulse notes), and `make review` compares bits after a calibration window with bits from idle at every corner.
 
+The four project corners pair AVDD 2.25 V with slow MOS and 2.75 V with fast MOS only. signoff/avdd_range.toml runs the trim bench at the other ends of the range: tt at 2.25 V and 0, 27 and 70 C, ff at 2.25 V and 0 C, and ss at 2.75 V and 0 and 70 C. The pulse centre misses 780 MHz at tt and 2.25 V (779.0 to 784.9 MHz at 0 and 27 C), because the injection gates drive the oscillator's pre-drop at AVDD level, so the pulse centre moves with AVDD while the counted window does not (pending item avdd_range:spec:centre_freq, pulse notes). It is met at the other four corners of that configuration (728.0 to 778.4 MHz).
+
 ![pulse at tt](doc/img/pulse_tt.png)
 
 The plot is drawn by `make pulse-plot` (doc/plot_pulse.tcl) from the system bench's record of a whole sign-off run; the one shown comes from the CI run of 7e346b8 at tt.

@@ -166,3 +166,44 @@ The review_after runs above were made before the held-drain bias block, the 110 
 | ff_cold | 10, 17 | 732.7 and 731.3 | 729.7 to 731.1 | 0.40 % |
 
 At ss_cold the first bit after the window centres 0.55 % above the positive idle bit, while at the other corners it is the lowest bit. The cause has not been traced.
+
+## Centre against AVDD
+
+The calibration window hardly moves with AVDD, and the pulse centre does. The trim bench of configuration avdd_range (design of a23bcc9, extracted core) gives:
+
+| Corner | Band, code | Window (MHz) | Centre, four antennas (MHz) |
+|---|---|---|---|
+| tt, 0 C, 2.25 V | 4, 9 | 713.3 | 781.6 to 784.9 |
+| tt, 27 C, 2.25 V | 4, 14 | 714.0 | 779.0 to 782.8 |
+| tt, 70 C, 2.25 V | 4, 24 | 713.8 | 773.8 to 778.4 |
+| ff, 0 C, 2.25 V | 10, 12 | 713.6 | 773.0 to 776.5 |
+| ss, 0 C, 2.75 V | 1, 22 | 713.3 | 733.9 to 735.8 |
+| ss, 70 C, 2.75 V | 0, 12 | 712.9 | 728.0 to 730.8 |
+
+The figures at 2.25 V come from the configuration's first run and those at 2.75 V from a later run of the same bench on the same design. The lowest centre of the project corners is 732 to 734 MHz at ff_cold (README), so the centres span 728 to 785 MHz, a ratio of 1.078 against the 1.083 that 720 to 780 MHz allows. A target count of 353 instead of 356 would scale them to about 722 to 778 MHz, with under 2 MHz to spare at either end; it would not remove the dependence on AVDD, and it was not made.
+
+Pulse runs at tt, band 4, code 14, the middle antenna and a positive bit (copies of the trim bench's pulse deck, extracted core) give 780.5, 763.7 and 742.6 MHz at AVDD 2.25, 2.5 and 2.75 V, 5.1 % over the range, while the window moves from 714.1 to 711.9 MHz between 2.25 and 2.5 V. The same deck with the sequencer and the level shifters of DIN, POL, CAL_RUN and TX_EN on a supply of their own (an experiment copy of hinpulse_tx, not committed) gave, in MHz:
+
+| Core AVDD | sequencer at 2.25 V | at 2.5 V | at 2.75 V |
+|---|---|---|---|
+| 2.25 V | 780.5 | 769.0 | 758.9 |
+| 2.5 V | 787.2 | 763.7 | 749.4 |
+| 2.75 V | 821.9 | 763.8 | 742.6 |
+
+With the sequencer held at 2.5 V the core and the driver move the centre by 0.7 % over the range, so the shift comes from the strobes. Two things in the sequencer move with AVDD. HOLD and DRV_EN come from the unstarved copy of the bit gate through four plain gate delays, while OSC_EN comes through the starved chain, so HOLD led OSC_EN by 0.144, 0.200 and 0.262 ns and DRV_EN by 0.048, 0.112 and 0.180 ns at 2.25, 2.5 and 2.75 V. And INJ_P and INJ_N swing to AVDD, so the pre-drop devices of osc_core pull harder and their gate edge comes earlier at a higher AVDD.
+
+Attempts, each judged by the same pulse runs at tt (band 4, code 14) and at ss and 70 C (band 0, code 9; code 12 at 2.75 V from attempt 4 on, the code that the search finds there), with scratch netlists of the sequencer:
+
+| Attempt | Change | tt at 2.25, 2.5, 2.75 V (MHz) | ss, 70 C at 2.25, 2.75 V (MHz) | Result |
+|---|---|---|---|---|
+| as built | none | 780.5, 763.7, 742.6 | 768.3, 725.6 (window 709.6 MHz at 2.75 V) | |
+| 1 | HOLD and DRV_EN gates driven from DELAY2, after the second starved stage | 729.0, 719.8, 716.3 | | leads of 0.10 to 0.11 ns (HOLD) and 0 ns (DRV_EN) at every AVDD, but the load on DELAY2 made OSC_EN 0.34 to 0.67 ns wider than DIN and the set-up delay 1.54 ns at ss_hot (sequencer bench, limits 0.15 and 1.5 ns); the 3 ns pulses hid the shift |
+| 2 | 1, with MD8 at 10 um | 742.7, 724.8, 708.3 | | OSC_EN still too wide |
+| 3 | 1, with the injection gates on DELAY2_N | | | the injection no longer reached half of AVDD before OSC_EN |
+| 4 | 1, the inverter after the fast bit gate removed, MH6 and MG1 at 2 um, MD10 at 35 fingers | 768.7, 747.4, 731.2 | 773.7, 720.1 | every sequencer row met at the four corners and the leads flat, but the centre still moves by 5.1 % at tt and by 7.4 % at ss |
+| 5 | 4, with HOLD from BIT_N through an inverter, about 0.4 ns ahead of OSC_EN | 740.2, 711.0 at 2.25 and 2.75 V | 772.2, 735.1 | 4.1 % at tt and 5.0 % at ss |
+| 6 | 4, with HOLD from the fast bit gate as built | 768.9, 732.6 at 2.25 and 2.75 V | 779.1, 728.8 | 4.9 % and 6.9 % |
+
+Attempt 4 with the trim bench (configuration avdd_range) gave 765.9 to 775.8 MHz at tt and 2.25 V, 746.9 to 752.5 MHz at ff, 0 C and 2.25 V, and 718.8 to 722.0 MHz at ss, 70 C and 2.75 V, so it moved the miss from tt at 2.25 V to ss at 2.75 V rather than removing it. At ss, 0 C and 2.75 V its search ended at band 2, code 31 (700.1 MHz, centre 705.4 to 706.3 MHz), because bands 2 and 3 gave the same window at code 16 (687.9 and 687.1 MHz) and band 1 gave 729.6 MHz, so the BAND0 unit did not engage there with the later HOLD; that was not traced further. None of the attempts is kept, and the sequencer is as before.
+
+The leads were not the main cause. With only the two injection gates on their own 2.5 V supply (experiment copy), the design as built gave 770.2, 763.7 and 748.5 MHz at tt (2.9 % against 5.1 %) and 765.1 and 735.9 MHz at ss and 70 C (4.0 % against 5.9 %), and attempt 4 gave 754.5, 747.4 and 736.9 MHz at tt (2.4 %). An injection drive that does not follow AVDD needs a supply-independent level in the sequencer, which the macro does not have, and it would change the injection strength that sets the polarity (injection gate sizes above). It has not been built, and the row centre_freq of avdd_range stays on the pending list with the figures of the design as built.
