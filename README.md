@@ -46,12 +46,12 @@ The oscillator's loads differ from the specification. It asks for diode-connecte
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 7e346b8 (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason, and a row marked "missed" below is one of them.
+The figures come from the clean-clone CI run of commit 431662d (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason, and a row marked "missed" below is one of them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| centre error after the macro's own calibration, whole circuit | 4 % | 1.89 % (band 4, code 13) | 0.17 % (band 1, code 17) | 2.40 % (band 0, code 8) | 2.63 % (band 10, code 18) |
-| spread of the six bits after calibration, whole circuit | 1 % | 0.35 % | 0.29 % | 0.29 % | 0.25 % |
+| centre error after the macro's own calibration, whole circuit | 4 % | 1.83 % (band 4, code 12) | 0.17 % (band 1, code 16) | 2.25 % (band 1, code 31) | 2.71 % (band 10, code 17) |
+| spread of the six bits after calibration, whole circuit | 1 % | 0.32 % | 0.29 % | 0.41 % | 0.24 % |
 | band and code found by the trim bench's search | | 4, 16 | 1, 20 | 0, 9 | 10, 17 |
 | centre of the antenna current, four antennas | 720 to 780 MHz | 764 to 767 MHz | 746 to 750 MHz | 767 to 770 MHz | 732 to 734 MHz |
 | step between neighbouring codes at the one found | 1.2 % | 0.12 % | 0.10 % | 0.14 % | 0.11 % |
@@ -74,11 +74,11 @@ The figures come from the clean-clone CI run of commit 7e346b8 (`.ci/run`, `sign
 
 The pulse centres after calibration now follow the trim bench's pulses from idle. Before the repairs of the design review of the drawn core (F1 to F7 and G1 to G5 in doc/design_review.rst), the clamp nodes of the pre-drop and the driver's MID carried charge from one pulse or window to the next, and at ss_hot the whole circuit's own calibration put its pulses at 776 to 809 MHz. The clamp nodes now reset through rhigh resistors, MID has an idle divider and a hold after each bit, and the VBN_OSC and VBN_DRV lines are held through each burst, so a pulse runs the same tail current as a calibration window. The injection gates' inner nodes and the driver's tail nodes also floated between bits, and at ss_hot that put the positive and negative bits 1.6 % apart. The injection gates now keep their inner nodes at AVDD between bits (sequencer notes, pulse notes), and `make review` compares bits after a calibration window with bits from idle at every corner.
 
-The four project corners pair AVDD 2.25 V with slow MOS and 2.75 V with fast MOS only. signoff/avdd_range.toml runs the trim bench at the other ends of the range: tt at 2.25 V and 0, 27 and 70 C, ff at 2.25 V and 0 C, and ss at 2.75 V and 0 and 70 C. The pulse centre misses 780 MHz at tt and 2.25 V (779.0 to 784.9 MHz at 0 and 27 C), because the injection gates drive the oscillator's pre-drop at AVDD level, so the pulse centre moves with AVDD while the counted window does not (pending item avdd_range:spec:centre_freq, pulse notes). It is met at the other four corners of that configuration (728.0 to 778.4 MHz).
+The four project corners pair AVDD 2.25 V with slow MOS and 2.75 V with fast MOS only. signoff/avdd_range.toml runs the trim bench at the other ends of the range: tt at 2.25 V and 0, 27 and 70 C, ff at 2.25 V and 0 C, and ss at 2.75 V and 0 and 70 C. The pulse centre misses 780 MHz at tt and 2.25 V (779.0 to 784.9 MHz at 0 and 27 C, CI run of 431662d), because the injection gates drive the oscillator's pre-drop at AVDD level, so the pulse centre moves with AVDD while the counted window does not (pending item avdd_range:spec:centre_freq, pulse notes). It is met at the other four corners of that configuration (728.0 to 778.4 MHz).
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
-The plot is drawn by `make pulse-plot` (doc/plot_pulse.tcl) from the system bench's record of a whole sign-off run; the one shown comes from the CI run of 7e346b8 at tt.
+The plot is drawn by `make pulse-plot` (doc/plot_pulse.tcl) from the system bench's record of a whole sign-off run; the one shown comes from the CI run of 431662d at tt.
 
 ## Layout
 
@@ -92,7 +92,7 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KL
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run takes about 37 minutes of one core |
+| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run took 44 to 67 minutes of one core on the hosts used here |
 | `make test` | tests of the Tcl measurements (the last line reads 'N passed, N failed') |
 | `signoff sim signoff/hinpulse.toml BENCH --corner CORNER` | one bench at one corner (for example `osc`, `tt`), while designing |
 | `make layout` | draws osc_core in Magic from layout/osc_core.tcl into build/layout/osc_core.gds; `make layout-plot` redraws doc/img/osc_core_layout.png |
@@ -104,24 +104,28 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KL
 
 ## CPU time
 
-Minutes of one core for each bench and corner in the clean-clone CI run of 7e346b8, taken from the first and last files of each run folder (every ngspice run is single-threaded, with up to about twelve runs sharing eight cores); for the system bench, ngspice's own analysis time is given, and its folder, which also holds the extraction and the post script, took 39.6, 34.4, 30.4 and 43.8 minutes. Sample counts are included in their corner.
+Minutes of one core for each bench and corner in the clean-clone CI run of 431662d, taken from the first and last files of each run folder (every ngspice run is single-threaded, with up to about twelve runs sharing eight cores); for the system bench, ngspice's own analysis time is given, and its folder, which also holds the extraction and the post script, took 93.2, 84.9, 75.8 and 102.4 minutes. Sample counts are included in their corner. The host of that run was about half as fast per core as that of the earlier runs: every bench whose netlist was unchanged took about twice the minutes of the run of 7e346b8 (trim 15.2 against 7.9 at tt, osc 9.2 against 5.0).
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| system | 36.9 | 31.6 | 27.9 | 41.1 | 137.5 |
-| gain | 16.6 | 16.7 | 16.5 | 18.4 | 68.2 |
-| bands | 17.9 | 17.2 | 16.6 | 17.0 | 68.7 |
-| polarity (ten samples) | 11.6 | 11.7 | 12.7 | 14.3 | 50.3 |
-| driver (five samples at ss_hot) | 4.2 | 4.2 | 25.6 | 4.2 | 38.2 |
-| trim | 7.9 | 7.7 | 7.5 | 8.4 | 31.5 |
-| osc | 5.0 | 4.7 | 4.7 | 5.4 | 19.8 |
-| divider | 2.0 | 2.1 | 2.0 | 2.1 | 8.2 |
-| sequencer | 1.2 | 1.3 | 1.2 | 1.2 | 4.9 |
-| dac | 0.8 | 0.5 | 0.6 | 0.4 | 2.3 |
-| power, limiter, level_up, bias, ctrl | 1.7 | 0.7 | 0.8 | 0.7 | 3.9 |
-| all | | | | | about 433 |
+| system | 66.8 | 59.1 | 49.6 | 76.2 | 251.7 |
+| bands | 31.6 | 31.1 | 30.8 | 30.9 | 124.4 |
+| gain | 29.7 | 30.2 | 28.9 | 33.3 | 122.1 |
+| polarity (ten samples) | 24.2 | 19.3 | 20.0 | 20.4 | 83.9 |
+| driver (five samples at ss_hot) | 9.3 | 8.9 | 43.1 | 8.9 | 70.2 |
+| trim | 15.2 | 15.4 | 14.2 | 15.7 | 60.5 |
+| osc | 9.2 | 8.9 | 9.1 | 11.3 | 38.5 |
+| divider | 2.9 | 3.0 | 3.1 | 2.8 | 11.8 |
+| sequencer | 2.7 | 2.4 | 2.4 | 2.2 | 9.7 |
+| dac | 1.2 | 0.6 | 0.7 | 0.7 | 3.2 |
+| power, limiter, level_up, bias, ctrl | 2.8 | 1.2 | 1.4 | 1.2 | 6.6 |
+| avdd_range: trim at six corners | | | | | 105.3 |
+| avdd_range: divider at six corners | | | | | 20.0 |
+| divider_hot: divider at two corners | | | | | 5.3 |
+| osc_core: osc at tt, ss_hot and ff_cold | | | | | 26.5 |
+| all | | | | | about 940 |
 
-The whole CI run took 66.4 minutes of wall time and 456 minutes of user CPU time, against the 240 CPU-minutes that CI is budgeted at (pending item ci_budget). The system bench stays within its 35 CPU-minutes at ss_cold and ss_hot, and takes 36.9 at tt and 41.1 at ff_cold (105,667 and 122,742 time points, against 97,618 and 84,841 at ss_cold and ss_hot). The ten-switch tune_dac took 73 devices off the whole circuit, and RST_N now comes 5 us later, which adds idle time points.
+The whole CI run took 139.5 minutes of wall time and 946 minutes of user CPU time, against the 240 CPU-minutes that CI is budgeted at and its 120 minutes of wall time (pending item ci_budget). The system bench took 105,094, 97,242, 77,939 and 123,575 time points at tt, ss_cold, ss_hot and ff_cold, with 42,255, 37,231, 29,560 and 52,877 more rejected by the damped trapezoidal rule.
 
 ## Layout of the project
 

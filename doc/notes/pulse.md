@@ -169,7 +169,7 @@ At ss_cold the first bit after the window centres 0.55 % above the positive idle
 
 ## Centre against AVDD
 
-The calibration window hardly moves with AVDD, and the pulse centre does. The trim bench of configuration avdd_range (design of a23bcc9, extracted core) gives:
+The calibration window hardly moves with AVDD, and the pulse centre does. The trim bench of configuration avdd_range (clean-clone CI run of 431662d, extracted core) gives:
 
 | Corner | Band, code | Window (MHz) | Centre, four antennas (MHz) |
 |---|---|---|---|
@@ -180,7 +180,7 @@ The calibration window hardly moves with AVDD, and the pulse centre does. The tr
 | ss, 0 C, 2.75 V | 1, 22 | 713.3 | 733.9 to 735.8 |
 | ss, 70 C, 2.75 V | 0, 12 | 712.9 | 728.0 to 730.8 |
 
-The figures at 2.25 V come from the configuration's first run and those at 2.75 V from a later run of the same bench on the same design. The lowest centre of the project corners is 732 to 734 MHz at ff_cold (README), so the centres span 728 to 785 MHz, a ratio of 1.078 against the 1.083 that 720 to 780 MHz allows. A target count of 353 instead of 356 would scale them to about 722 to 778 MHz, with under 2 MHz to spare at either end; it would not remove the dependence on AVDD, and it was not made.
+The lowest centre of the project corners is 732 to 734 MHz at ff_cold (README), so the centres span 728 to 785 MHz, a ratio of 1.078 against the 1.083 that 720 to 780 MHz allows. A target count of 353 instead of 356 would scale them to about 722 to 778 MHz, with under 2 MHz to spare at either end; it would not remove the dependence on AVDD, and it was not made.
 
 Pulse runs at tt, band 4, code 14, the middle antenna and a positive bit (copies of the trim bench's pulse deck, extracted core) give 780.5, 763.7 and 742.6 MHz at AVDD 2.25, 2.5 and 2.75 V, 5.1 % over the range, while the window moves from 714.1 to 711.9 MHz between 2.25 and 2.5 V. The same deck with the sequencer and the level shifters of DIN, POL, CAL_RUN and TX_EN on a supply of their own (an experiment copy of hinpulse_tx, not committed) gave, in MHz:
 
