@@ -1,6 +1,6 @@
 # hinpulse
 
-hinpulse is a sub-GHz impulse-radio UWB transmitter macro for an implantable chip in IHP SG13G2. A MOS relaxation oscillator is switched on for each 2.5 ns bit, so its start and release shape a current pulse centred at 750 MHz. The polarity of each pulse (BPSK) is set before it starts, by injecting charge into one side of the oscillator. A differential transconductor with a switched tail and current mirrors drives the implant antenna with current. At start-up the macro trims its own centre frequency: it counts oscillator cycles against a 16 MHz reference, picks one of sixteen capacitor bands by a binary search and then searches a 5-bit varactor DAC by successive approximation.
+hinpulse is a sub-GHz impulse-radio UWB transmitter macro for an implantable chip in IHP SG13G2. A MOS relaxation oscillator is switched on for each 2.5 ns bit, so its start and release shape a current pulse centred at 750 MHz. The polarity of each pulse (BPSK) is set before it starts, by injecting charge into one side of the oscillator. A differential transconductor with a switched tail and current mirrors drives the implant antenna with current. At start-up the macro trims its own centre frequency: it counts oscillator cycles against a 16 MHz reference, picks one of sixteen capacitor bands by a binary search and then searches a 5-bit varactor DAC by successive approximation. The calibration trims the centre for the supply and temperature at which it ran; after AVDD or the temperature moves, the macro must be reset (RST_N) to calibrate again.
 
 The analog blocks use sg13_hv MOS on AVDD (2.25 to 2.75 V), the divider and the controller run on DVDD (1.08 to 1.32 V), from 0 to 70 C. The bench supplies IBIAS (5 uA) and REFCLK.
 
@@ -61,6 +61,7 @@ The figures come from the clean-clone CI run of commit 431662d (`.ci/run`, `sign
 | gain span over 8 codes | 12 dB | 16.9 dB | 17.1 dB | 16.9 dB | 17.6 dB |
 | smallest gain step | 0 dB | 0.96 dB | 0.99 dB | 0.88 dB | 1.05 dB |
 | centre at gain code 0, after a search at code 0 | 720 to 780 MHz | 791 MHz, missed | 801 MHz, missed | 824 MHz, missed | 749 MHz |
+| centre at gain code 1, after a search at code 1 (a copy of the trim bench at code 1, run outside CI; no row checks it) | 720 to 780 MHz | not run | not run | 791.7 to 794.3 MHz, fails | not run |
 | correlation of the two polarities, 10 mismatch samples | -0.9 | -0.998 at worst | -0.995 at worst | -0.996 at worst | -0.998 at worst |
 | average power, 1 MHz PRF, top gain | 300 uW | 282.4 uW | | | |
 | oscillator tail margin over Vdsat, osc bench | 50 mV | 0.185 V | 0.098 V | 0.082 V | 0.322 V |
@@ -75,6 +76,17 @@ The figures come from the clean-clone CI run of commit 431662d (`.ci/run`, `sign
 The pulse centres after calibration now follow the trim bench's pulses from idle. Before the repairs of the design review of the drawn core (F1 to F7 and G1 to G5 in doc/design_review.rst), the clamp nodes of the pre-drop and the driver's MID carried charge from one pulse or window to the next, and at ss_hot the whole circuit's own calibration put its pulses at 776 to 809 MHz. The clamp nodes now reset through rhigh resistors, MID has an idle divider and a hold after each bit, and the VBN_OSC and VBN_DRV lines are held through each burst, so a pulse runs the same tail current as a calibration window. The injection gates' inner nodes and the driver's tail nodes also floated between bits, and at ss_hot that put the positive and negative bits 1.6 % apart. The injection gates now keep their inner nodes at AVDD between bits (sequencer notes, pulse notes), and `make review` compares bits after a calibration window with bits from idle at every corner.
 
 The four project corners pair AVDD 2.25 V with slow MOS and 2.75 V with fast MOS only. signoff/avdd_range.toml runs the trim bench at the other ends of the range: tt at 2.25 V and 0, 27 and 70 C, ff at 2.25 V and 0 C, and ss at 2.75 V and 0 and 70 C. The pulse centre misses 780 MHz at tt and 2.25 V (779.0 to 784.9 MHz at 0 and 27 C, CI run of 431662d), because the injection gates drive the oscillator's pre-drop at AVDD level, so the pulse centre moves with AVDD while the counted window does not (pending item avdd_range:spec:centre_freq, pulse notes). It is met at the other four corners of that configuration (728.0 to 778.4 MHz).
+
+A trim is not kept valid by a later change of supply or temperature. Pulse runs at tt with the band and code held (the trim bench's pulse deck, middle antenna, positive bits, gain code 7, osc_core extracted) give:
+
+| Trim found at | Band, code | Run at | Centre |
+|---|---|---|---|
+| 2.75 V, 70 C | 4, 26 | 2.25 V, 0 C | 791.5 MHz, missed |
+| 2.5 V, 27 C | 4, 16 | 2.25 V, 27 C | 781.7 MHz, missed |
+| 2.5 V, 27 C | 4, 16 | 2.5 V, 0 C | 766.0 MHz |
+| 2.5 V, 27 C | 4, 16 | 2.5 V, 70 C | 756.8 MHz |
+
+The band and code of the first row are those that the trim search found at tt, 2.75 V and 70 C (a run of the trim bench at that corner outside CI), and those of the others come from the CI run at tt. Temperature alone moves the centre by 1.2 % between 0 and 70 C, and a fall of AVDD to 2.25 V moves it past 780 MHz.
 
 ![pulse at tt](doc/img/pulse_tt.png)
 

@@ -29,7 +29,7 @@ IBIAS (5 uA) flows into a diode-connected sg13_hv_nmos of two 2 um x 4 um finger
 | VBN_DLY | one 2 um finger | 2.5 uA | sequencer sources, 2.5 uA a finger |
 | VBN_LIM | one 2 um finger | 2.5 uA | limiter tail, 31 fingers, 77.5 uA |
 
-VBN_OSC and VBN_DRV are held through each burst: a transmission gate between the filter and the port opens while OSC_EN (or DRV_EN) is high, and the decoupling capacitor (40 pF and 30 pF) sits on the port's side, so the charge that the tails release as they leave triode stays a kick of a few millivolts and a pulse runs the same tail current as a calibration window. A 1 Mohm rhigh across each switch defines the held line in an operating point. The held lines take about 10 us to charge after AVDD comes up, so RST_N is released no earlier than 10 us after power-up.
+VBN_OSC and VBN_DRV are held through each burst: a transmission gate between the filter and the port opens while OSC_EN (or DRV_EN) is high, and the decoupling capacitor (40 pF and 110 pF) sits on the port's side, so the charge that the tails release as they leave triode stays a kick of a few millivolts and a pulse runs the same tail current as a calibration window. A 1 Mohm rhigh across each switch defines the held line in an operating point. The held lines take up to 11 us to charge after AVDD comes up (ss_cold), so RST_N is released no earlier than 15 us after power-up.
 
 ## Strobes
 
