@@ -204,6 +204,6 @@ Attempts, each judged by the same pulse runs at tt (band 4, code 14) and at ss a
 | 5 | 4, with HOLD from BIT_N through an inverter, about 0.4 ns ahead of OSC_EN | 740.2, 711.0 at 2.25 and 2.75 V | 772.2, 735.1 | 4.1 % at tt and 5.0 % at ss |
 | 6 | 4, with HOLD from the fast bit gate as built | 768.9, 732.6 at 2.25 and 2.75 V | 779.1, 728.8 | 4.9 % and 6.9 % |
 
-Attempt 4 with the trim bench (configuration avdd_range) gave 765.9 to 775.8 MHz at tt and 2.25 V, 746.9 to 752.5 MHz at ff, 0 C and 2.25 V, and 718.8 to 722.0 MHz at ss, 70 C and 2.75 V, so it moved the miss from tt at 2.25 V to ss at 2.75 V rather than removing it. At ss, 0 C and 2.75 V its search ended at band 2, code 31 (700.1 MHz, centre 705.4 to 706.3 MHz), because bands 2 and 3 gave the same window at code 16 (687.9 and 687.1 MHz) and band 1 gave 729.6 MHz, so the BAND0 unit did not engage there with the later HOLD; that was not traced further. None of the attempts is kept, and the sequencer is as before.
+Attempt 4 with the trim bench (configuration avdd_range) gave 765.9 to 775.8 MHz at tt and 2.25 V, 746.9 to 752.5 MHz at ff, 0 C and 2.25 V, and 718.8 to 722.0 MHz at ss, 70 C and 2.75 V, so it moved the miss from tt at 2.25 V to ss at 2.75 V rather than removing it. At ss, 0 C and 2.75 V its search ended at band 2, code 31 (700.1 MHz, centre 705.4 to 706.3 MHz), because bands 2 and 3 gave the same window at code 16 (687.9 and 687.1 MHz) and band 1 gave 729.6 MHz, so the BAND0 unit did not engage there; why was not traced. None of the attempts is kept, and the sequencer is as before.
 
 The leads were not the main cause. With only the two injection gates on their own 2.5 V supply (experiment copy), the design as built gave 770.2, 763.7 and 748.5 MHz at tt (2.9 % against 5.1 %) and 765.1 and 735.9 MHz at ss and 70 C (4.0 % against 5.9 %), and attempt 4 gave 754.5, 747.4 and 736.9 MHz at tt (2.4 %). An injection drive that does not follow AVDD needs a supply-independent level in the sequencer, which the macro does not have, and it would change the injection strength that sets the polarity (injection gate sizes above). It has not been built, and the row centre_freq of avdd_range stays on the pending list with the figures of the design as built.
