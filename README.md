@@ -46,7 +46,7 @@ The oscillator's loads differ from the specification. It asks for diode-connecte
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 431662d (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason, and a row marked "missed" below is one of them.
+The figures come from the clean-clone CI run of commit 431662d (`.ci/run`, `signoff run signoff/hinpulse.toml`), with osc_core extracted from its drawn layout and every other block from its schematic; tt is AVDD 2.5 V, DVDD 1.2 V, 27 C. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason, and a row marked "missed" below is one of them. The clean-clone CI run of 5bc161a, on the same circuit and benches, gave the same figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KL
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run took 44 to 67 minutes of one core on the hosts used here |
+| `make run` | netlists every schematic, builds the controller and the layout, runs the whole circuit at tt from power-up through its own calibration and six bits, prints the band, code and pulse figures, and draws build/img/pulse_tt.png; the whole-circuit run took 28 to 67 minutes of one core on the hosts used here (ngspice analysis time of the system bench at tt in CI) |
 | `make test` | tests of the Tcl measurements (the last line reads 'N passed, N failed') |
 | `signoff sim signoff/hinpulse.toml BENCH --corner CORNER` | one bench at one corner (for example `osc`, `tt`), while designing |
 | `make layout` | draws osc_core in Magic from layout/osc_core.tcl into build/layout/osc_core.gds; `make layout-plot` redraws doc/img/osc_core_layout.png |
@@ -116,28 +116,28 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KL
 
 ## CPU time
 
-Minutes of one core for each bench and corner in the clean-clone CI run of 431662d, taken from the first and last files of each run folder (every ngspice run is single-threaded, with up to about twelve runs sharing eight cores); for the system bench, ngspice's own analysis time is given, and its folder, which also holds the extraction and the post script, took 93.2, 84.9, 75.8 and 102.4 minutes. Sample counts are included in their corner. The host of that run was about half as fast per core as that of the earlier runs: every bench whose netlist was unchanged took about twice the minutes of the run of 7e346b8 (trim 15.2 against 7.9 at tt, osc 9.2 against 5.0).
+Minutes of one core for each bench and corner in the clean-clone CI run of 5bc161a, taken from the first and last files of each run folder (every ngspice run is single-threaded, with up to about twelve runs sharing eight cores); for the system bench, ngspice's own analysis time is given, and its folder, which also holds the extraction and the post script, took 39.4, 37.1, 31.6 and 44.2 minutes. Sample counts are included in their corner. The circuit and benches of that run are those of the run of 431662d, and it gave the same figures and time points; its host was about 2.3 times as fast per core (trim 6.7 against 15.2 minutes at tt, osc 3.9 against 9.2), so CPU times differ between hosts by that much.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| system | 66.8 | 59.1 | 49.6 | 76.2 | 251.7 |
-| bands | 31.6 | 31.1 | 30.8 | 30.9 | 124.4 |
-| gain | 29.7 | 30.2 | 28.9 | 33.3 | 122.1 |
-| polarity (ten samples) | 24.2 | 19.3 | 20.0 | 20.4 | 83.9 |
-| driver (five samples at ss_hot) | 9.3 | 8.9 | 43.1 | 8.9 | 70.2 |
-| trim | 15.2 | 15.4 | 14.2 | 15.7 | 60.5 |
-| osc | 9.2 | 8.9 | 9.1 | 11.3 | 38.5 |
-| divider | 2.9 | 3.0 | 3.1 | 2.8 | 11.8 |
-| sequencer | 2.7 | 2.4 | 2.4 | 2.2 | 9.7 |
-| dac | 1.2 | 0.6 | 0.7 | 0.7 | 3.2 |
-| power, limiter, level_up, bias, ctrl | 2.8 | 1.2 | 1.4 | 1.2 | 6.6 |
-| avdd_range: trim at six corners | | | | | 105.3 |
-| avdd_range: divider at six corners | | | | | 20.0 |
-| divider_hot: divider at two corners | | | | | 5.3 |
-| osc_core: osc at tt, ss_hot and ff_cold | | | | | 26.5 |
-| all | | | | | about 940 |
+| system | 28.2 | 25.9 | 20.4 | 33.0 | 107.5 |
+| bands | 13.5 | 13.1 | 12.9 | 13.2 | 52.7 |
+| gain | 13.0 | 13.2 | 12.4 | 14.1 | 52.7 |
+| polarity (ten samples) | 9.3 | 9.1 | 8.8 | 9.4 | 36.6 |
+| driver (five samples at ss_hot) | 3.3 | 3.4 | 19.5 | 3.3 | 29.5 |
+| trim | 6.7 | 6.5 | 6.5 | 7.3 | 27.0 |
+| osc | 3.9 | 3.8 | 3.7 | 4.5 | 15.9 |
+| divider | 1.5 | 1.5 | 1.5 | 1.5 | 6.0 |
+| sequencer | 1.1 | 1.0 | 1.1 | 1.0 | 4.2 |
+| dac | 0.7 | 0.4 | 0.4 | 0.3 | 1.8 |
+| power, limiter, level_up, bias, ctrl | 1.2 | 0.6 | 0.6 | 0.6 | 3.0 |
+| avdd_range: trim at six corners | | | | | 42.4 |
+| avdd_range: divider at six corners | | | | | 9.8 |
+| divider_hot: divider at two corners | | | | | 3.0 |
+| osc_core: osc at tt, ss_hot and ff_cold | | | | | 11.4 |
+| all | | | | | about 404 |
 
-The whole CI run took 139.5 minutes of wall time and 946 minutes of user CPU time, against the 240 CPU-minutes that CI is budgeted at and its 120 minutes of wall time (pending item ci_budget). The system bench took 105,094, 97,242, 77,939 and 123,575 time points at tt, ss_cold, ss_hot and ff_cold, with 42,255, 37,231, 29,560 and 52,877 more rejected by the damped trapezoidal rule.
+The whole CI run took 60.4 minutes of wall time and 408 minutes of user CPU time, against the 240 CPU-minutes that CI is budgeted at (pending item ci_budget). The system bench took 105,094, 97,242, 77,939 and 123,575 time points at tt, ss_cold, ss_hot and ff_cold, with 42,255, 37,231, 29,560 and 52,877 more rejected by the damped trapezoidal rule.
 
 ## Layout of the project
 
