@@ -155,7 +155,7 @@ The plan was reviewed before design work by readers who had no part in it and we
    * - F7
      - CI needed about 850 CPU-minutes, and the system bench's settings ran the oscillator 0.7 to 1.0 % slow.
      - serious
-     - The system bench runs trapezoidal integration at reltol 1e-3, damped by xmu 0.49, with KLU and 1 Tohm shunts (0.08 % from reltol 1e-4 at 5 ps on a window at ss_hot), powers up from zero, waits eight REFCLK cycles before each window (sized from dac_settle) and steps at up to 4 ns while idle, 20.4 to 33.0 CPU-minutes a corner in the clean-clone CI run of 5bc161a, within its 35, and 49.6 to 76.2 in the run of 431662d on a host about 2.3 times slower per core. Its CPU time and that of every bench are in the README. The whole still exceeds 240 CPU-minutes, mostly in the short-run searches of trim and gain, which the model replaces.
+     - The system bench runs trapezoidal integration at reltol 1e-3, damped by xmu 0.49, with KLU and 1 Tohm shunts (0.08 % from reltol 1e-4 at 5 ps on a window at ss_hot), powers up from zero, waits eight REFCLK cycles before each window (sized from dac_settle) and steps at up to 4 ns while idle, 20.4 to 33.0 CPU-minutes a corner in the clean-clone CI run of 5bc161a, within its 35 on that host. Its CPU time and that of every bench are in the README. The whole still exceeds 240 CPU-minutes, mostly in the short-run searches of trim and gain, which the model replaces.
      - README, CPU table; pending list (ci_budget)
    * - G1
      - A 16 um2 diode at 5 uA would make every mirror 16 times larger.
